@@ -1,0 +1,38 @@
+CELLS := gm_bias rz_bias ota cds column_source
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: all netlists column test signoff ci clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so restore them for the SPICE levels above
+build/netlists/%.spice: cells/%.sch cells/%.sym xschemrc
+	@mkdir -p build/netlists $(HOME)/.xschem
+	$(XSCHEM) -o build/netlists -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlists/$*.raw.spice > $@
+	@rm -f build/netlists/$*.raw.spice
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+column: netlists
+	signoff sim signoff/armreadout.toml column --corner tt
+
+test:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+ci: netlists test signoff
+
+clean:
+	rm -rf build

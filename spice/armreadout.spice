@@ -1,0 +1,19 @@
+* armreadout column readout amplifier
+.include ../build/netlists/gm_bias.spice
+.include ../build/netlists/rz_bias.spice
+.include ../build/netlists/ota.spice
+.include ../build/netlists/cds.spice
+.include ../build/netlists/column_source.spice
+
+.subckt armreadout vdd vss col vref reset out
+xbias vdd vss vbp vbn gm_bias
+xreplica vdd vss vbp vrz rz_bias
+xota vdd vss vref x out vbp vrz ota
+xcds vdd vss col x out reset cds
+xsource vdd vss col vbn vbp column_source
+
+* estimated wire loads
+xwire_x x vss cparasitic c=8f
+xwire_out out vss cparasitic c=20f
+xwire_col col vss cparasitic c=15f
+.ends armreadout
