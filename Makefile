@@ -6,15 +6,18 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists column test signoff ci clean
+.PHONY: all setup netlists column test signoff ci clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+setup:
+	@bash scripts/setup.sh
+
+netlists: setup $(NETLISTS)
 
 # xschem comments out the top cell's .subckt lines, so restore them for the SPICE levels above
 build/netlists/%.spice: cells/%.sch cells/%.sym xschemrc
-	@mkdir -p build/netlists $(HOME)/.xschem
+	@mkdir -p build/netlists
 	$(XSCHEM) -o build/netlists -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlists/$*.raw.spice > $@
 	@rm -f build/netlists/$*.raw.spice
@@ -23,7 +26,7 @@ build/netlists/%.spice: cells/%.sch cells/%.sym xschemrc
 column: netlists
 	signoff sim signoff/armreadout.toml column --corner tt
 
-test:
+test: setup
 	tclsh tests/all.tcl
 
 signoff: netlists
@@ -32,7 +35,11 @@ signoff: netlists
 	  signoff run $$config || exit 1; \
 	done
 
-ci: netlists test signoff
+# from source: the netlists are made again before the tests and the sign-off
+ci: clean
+	$(MAKE) netlists
+	$(MAKE) test
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

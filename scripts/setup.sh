@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# debian packages and folders that the make targets need, installed only where missing
+set -eu
+
+packages="make patch rsync tcl8.6 tcllib"
+missing=""
+for package in $packages; do
+    dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+    if [ "$(id -u)" -eq 0 ]; then
+        sudo=""
+    else
+        sudo="sudo"
+    fi
+    $sudo apt-get update -q
+    DEBIAN_FRONTEND=noninteractive $sudo apt-get install -y -q $missing
+fi
+
+# the simulator, the netlister and the sign-off come with the machine, not from debian
+for tool in ngspice xschem signoff; do
+    command -v "$tool" >/dev/null || { echo "setup: $tool not found on PATH" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+
+# xschem exits without a netlist when HOME has no .xschem folder
+mkdir -p "$HOME/.xschem"
