@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan of armreadout was reviewed before any circuit was designed, by reading and hand calculation against the requirements, without simulation. Each finding below is a failing case worked through the plan. The plan was fixed as shown, and no limit of the specification was eased. The last column names the test or run that covers the finding, and says where that coverage is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The settling figure took its final value 3 us after the transfer edge, past the end of the 3.0 us row, so it read the next row's reset level, or the kick of the sampling switch opening at 2.7 us. It could fail by about 1.85 us or pass near 0 us for the wrong reason.
+     - serious
+     - The column testbench holds for 4.5 us after the edge with the sampling switch closed. The final value is the mean of out over the last 0.5 us, settle_us is the last time out lies outside 0.1% of the step, and the run fails unless the step is 1 V within 5%.
+     - tcltest cases of scripts/settle.tcl (known exponential, delayed start, step that returns to its start, wrong sign, half step, late kick, record that ends with the row, both orders of two excursions, damaged records); the settling row at every corner
+   * - R2
+     - In the hold phase x connects only through capacitors, so the operating point of the hold-loop and noise benches puts x away from vref and rails the open-loop OTA. The AC and noise runs then use a bias point that the circuit never reaches.
+     - serious
+     - A noiseless 1 Gohm resistor from out to x is placed in those two benches only, as a labelled measurement aid (pole near 0.6 kHz, 1 mV drop for 1 pA of leakage). The benches print the operating point and give no figure when out lies more than 10 mV from x, when M6 or M7 is out of saturation, or when ngspice fell back to a transient operating point. Transient benches start with reset high.
+     - hold_loop and noise print op_out_v and op_x_v at every corner; tcltest cases of scripts/noise_sum.tcl feed a railed operating point, each of M6 and M7 in triode with the other saturated, out 10.5 mV from x and a transient operating point, and each must fail
+   * - R3
+     - The reset-loop budget left out C1 and the reset gate's on-resistance into Cs + Cx, so the margin fell to 44 to 49 deg at typical and 37 deg at ss_hot against the 45 deg row.
+     - serious
+     - M6 carries 100 uA (gm6 800 uS) with L6 near 1 um to keep C1 under 0.2 pF, the open-loop gain budget is 74 dB, k may lie between 1.0 and 2.0, and the reset gate stays under 1 kohm at ss_hot.
+     - reset_phase_margin at every corner; reset_loop prints ron_kohm beside pm_deg
+   * - R4
+     - The start-up figure was read at the end of the ramp. A start-up branch that never turns off, a loop that collapses after release, or one started only by the displacement current of a fast ramp all passed.
+     - major
+     - The figure is read 20 us after the ramp, with the whole armreadout as load and reset held high. bias_ua is printed only when the start-up branch carries under 1% of the reference, and start_ua is printed beside it.
+     - startup row at 32 conditions; the planted fault tests/faults/startup_never_releases.patch must fail it
+   * - R5
+     - A 1 ms ramp with the row clocks running is 333 rows, about 10 minutes of CPU a run even at a 1 ns step, far over the time that CI aims at.
+     - serious
+     - The startup testbench has no clocks and a time step of at most a 500th of the ramp. The model bench runs its ramp as one transient. The runs of each bench and fault are counted below.
+     - the CI run's wall time, recorded with each landing
+   * - R6
+     - The model was fitted from column to output but compared over pixel levels, so the bench's source follower (gain about 0.85) put up to 180 mV between them.
+     - major
+     - The model is driven by the column voltages of the same transistor ramp run, and the IP's own INL from column to output is budgeted under 1 mV.
+     - model row, not built yet (listed in signoff/pending)
+   * - R7
+     - If gain, offset and tau came from the ramp itself, the model row would judge the residual of its own fit and no slip could move it.
+     - major
+     - The parameter runs of the model bench use levels that the ramp does not use. The planted fault that must move the model's figure is one the model can't follow (a slow tail or an INL).
+     - model row and its planted fault, not built yet (listed in signoff/pending)
+   * - R8
+     - At vref = 0.8 V the reset gate's PMOS is held off by body effect, so only the NMOS switches and dumps its channel charge on x, up to 24 mV at out, which with the gain error filled the 25 mV read-error limit.
+     - major
+     - The gate's channel charge is cancelled on x. The read error is budgeted as 7 mV of gain error, 4 mV of charge injection and 2 mV of offset, 13 mV against 25 mV. The offset bench prints its mean too.
+     - function rows at every corner; offset prints offset_mv, and the sign-off run prints its mean with its sigma
+   * - R9
+     - The column falls while the output rises, so the gain as first written was -4.00.
+     - minor
+     - dVcol is positive for a falling column, and the gain is (out2 - out1)/(dVcol2 - dVcol1).
+     - gain row; tcltest case settle-wrong-sign (a falling output fails the settling measurement)
+   * - R10
+     - Without a vbp port the column source's cascode bias could come only from a PMOS diode to vdd, which put the cascode in triode for a column below about 1.7 V at ff_cold.
+     - minor
+     - column_source has a vbp port and makes its cascode bias from a 5 uA branch.
+     - function rows at ss_cold and ff_cold
+   * - R11
+     - The bias range over the corners and their crossings was 6 to 18 uA, not 8 to 14 uA. The noise sum left out the (Cs + Cx)/Cs factor, the 85 C kT/C of the output sample and the column source.
+     - minor
+     - Budgets corrected, with the column source in the hold-phase .noise.
+     - startup and noise rows; the crossings run outside CI before the corners close (not run yet)
+
+Runs in one CI run
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated time each
+     - Rerun by a planted fault
+   * - column
+     - 4
+     - 5.7 us
+     -
+   * - gain
+     - 4
+     - 6 us
+     -
+   * - hold_loop, reset_loop, noise
+     - 12
+     - operating point, .ac and .noise
+     -
+   * - startup
+     - 32
+     - ramp + 20 us, step at most ramp/500
+     - startup_never_releases, 32 runs
+   * - offset
+     - 30
+     - 3 us
+     -
