@@ -1,0 +1,119 @@
+armreadout hold-phase loop gain, broken at the ota output
+
+.include build/netlists/gm_bias.spice
+.include build/netlists/rz_bias.spice
+.include build/netlists/ota.spice
+.include build/netlists/cds.spice
+.include build/netlists/column_source.spice
+.include benches/parts/pixel.spice
+.include benches/parts/next_stage.spice
+
+.param fd_reset=2.6
+
+* supply shared by the ip and the pixel
+vsupply supply 0 {vdd}
+xrsupply supply vdd vss rppd w=20u l=0.5u
+vground vss 0 0
+
+* reference, 200 ohm buffer output
+vvref vref_source 0 0.8
+xrvref vref_source vref vss rppd w=2u l=1.27u
+
+* hold phase: reset low, row selected, sampling switch closed
+vreset reset_source 0 0
+xrreset reset_source reset vss rppd w=0.5u l=1.67u
+vsel sel_source 0 {vdd}
+xrsel sel_source sel vss rppd w=0.5u l=1.67u
+vsample sample_source 0 {vdd}
+xrsample sample_source sample vss rppd w=0.5u l=1.67u
+vfd fd_drive 0 {fd_reset}
+
+* the column as in armreadout, with ota_out split from out
+xbias vdd vss vbp vbn gm_bias
+xreplica vdd vss vbp vrz rz_bias
+xota vdd vss vref x ota_out vbp vrz ota
+xcds vdd vss col x out reset cds
+xsource vdd vss col vbn vbp column_source
+xwire_x x vss cparasitic c=8f
+xwire_out out vss cparasitic c=20f
+xwire_col col vss cparasitic c=15f
+
+* loop probe: series voltage and shunt current injection
+vprobe out ota_out dc 0 ac 0
+iprobe vss ota_out dc 0 ac 0
+
+* measurement aid outside the column. With reset low nothing else sets x at dc, and 1 Gohm
+* with Cf puts a pole near 0.6 kHz, far below the crossover. noisy=0 keeps it out of noise runs.
+raid out x 1g noisy=0
+
+xpixel vdd vss col sel fd_drive pixel
+xline col vss column_line
+xnext vdd vss out sample held next_stage
+
+.control
+set num_threads=1
+let unset = 1e30
+
+* deselect the transient operating point that ngspice falls back to when newton, gmin and
+* source stepping all fail. A failed op then leaves no node voltages, and no figure is printed.
+optran 1 1 1 0 10u 0
+op
+
+let op_out = unset
+let op_x = unset
+let op_out = v(out)
+let op_x = v(x)
+if op_out ge unset or op_x ge unset
+  echo "hold_loop: no dc operating point, no figures"
+  quit
+end
+let op_out_v = op_out
+let op_x_v = op_x
+echo "op_out_v = $&op_out_v"
+echo "op_x_v = $&op_x_v"
+
+* saturation of the output stage
+let m6_margin = @n.xota.xm6.nsg13_hv_nmos[vds] - @n.xota.xm6.nsg13_hv_nmos[vdss]
+let m7_margin = @n.xota.xm7.nsg13_hv_pmos[vds] - @n.xota.xm7.nsg13_hv_pmos[vdss]
+echo "hold_loop: saturation margins m6 $&m6_margin V, m7 $&m7_margin V"
+let valid = (abs(op_out - op_x) le 10m) * (m6_margin gt 0) * (m7_margin gt 0)
+if valid = 0
+  echo "hold_loop: out too far from x or output stage out of saturation, no loop figures"
+  quit
+end
+
+* voltage injection, then current injection
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 50 1 1g
+let tv = -v(ota_out)/v(out)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 50 1 1g
+let iload = -i(vprobe)
+let ti = (1 - iload)/iload
+
+* middlebrook's general result from the two injections
+let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tloop_db = db(tloop)
+let tloop_deg = 180/pi*cph(tloop)
+
+let ugf = unset
+let phase_ugf = unset
+let phase_start = unset
+meas ac ugf when tloop_db=0 fall=1
+meas ac phase_ugf find tloop_deg at=ugf
+meas ac phase_start find tloop_deg at=1
+
+* a loop that starts away from 0 deg is not negative feedback
+if ugf ge unset or phase_ugf ge unset or abs(phase_start) gt 45
+  echo "hold_loop: no crossover or wrong loop sign, no loop figures"
+  quit
+end
+let pm_deg = 180 + phase_ugf
+let ugf_mhz = ugf/1e6
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+
+.end
