@@ -1,0 +1,80 @@
+armreadout column, one row read and held
+
+.include spice/armreadout.spice
+.include benches/parts/pixel.spice
+.include benches/parts/next_stage.spice
+
+.param fd_reset=2.6 fd_signal=2.305
+
+* supply shared by the ip and the pixel
+vsupply supply 0 {vdd}
+xrsupply supply vdd vss rppd w=20u l=0.5u
+vground vss 0 0
+
+* reference, 200 ohm buffer output
+vvref vref_source 0 0.8
+xrvref vref_source vref vss rppd w=2u l=1.27u
+
+* clocks, 2 ns edges behind 1 kohm drivers
+vreset reset_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+xrreset reset_source reset vss rppd w=0.5u l=1.67u
+vsel sel_source 0 {vdd}
+xrsel sel_source sel vss rppd w=0.5u l=1.67u
+vsample sample_source 0 {vdd}
+xrsample sample_source sample vss rppd w=0.5u l=1.67u
+
+* floating diffusion, 50 ns transfer fall
+vfd fd_drive 0 pwl(0 {fd_reset} 1.2u {fd_reset} 1.25u {fd_signal})
+
+xpixel vdd vss col sel fd_drive pixel
+xline col vss column_line
+xdut vdd vss col vref reset out armreadout
+xnext vdd vss out sample held next_stage
+
+.control
+set num_threads=1
+save v(out) v(col) v(xdut.x) v(vref) v(supply) i(vsupply)
+tran 1n 5.7u 0 2n
+
+* a failed measure keeps its old value, so every one starts from a marker
+let unset = 1e30
+let col_before = unset
+let col_sample = unset
+let out_before = unset
+let out_sample = unset
+let out_final = unset
+let x_reset = unset
+let vref_sample = unset
+let supply_mean = unset
+meas tran col_before find v(col) at=1.199u
+meas tran col_sample find v(col) at=2.7u
+meas tran out_before find v(out) at=1.199u
+meas tran out_sample find v(out) at=2.7u
+meas tran out_final find v(out) at=5.7u
+meas tran x_reset find v(xdut.x) at=0.999u
+meas tran vref_sample find v(vref) at=2.7u
+let supply_power = -v(supply)*i(vsupply)
+meas tran supply_mean avg supply_power from=0 to=3u
+let missing = (col_before >= unset) + (col_sample >= unset) + (out_before >= unset) + (out_sample >= unset) + (out_final >= unset) + (x_reset >= unset) + (vref_sample >= unset) + (supply_mean >= unset)
+
+* x away from vref at the end of reset means the autozero loop never settled
+if missing = 0 and abs(x_reset - vref_sample) < 0.05
+  let dvcol_v = col_before - col_sample
+  let out_sample_v = out_sample
+  let step_v = out_final - out_before
+  let read_error_mv = 1e3*abs(out_sample - vref_sample - 4*dvcol_v)
+  let power_mw = 1e3*supply_mean
+  echo "dvcol_v = $&dvcol_v"
+  echo "out_sample_v = $&out_sample_v"
+  echo "step_v = $&step_v"
+  echo "read_error_mv = $&read_error_mv"
+  echo "power_mw = $&power_mw"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata out.txt v(out)
+else
+  echo "column: invalid run, no figures"
+end
+.endc
+
+.end

@@ -1,0 +1,76 @@
+armreadout gain, two rows at two pixel levels
+
+.include spice/armreadout.spice
+.include benches/parts/pixel.spice
+.include benches/parts/next_stage.spice
+
+.param fd_reset=2.6 fd_small=2.541 fd_large=2.305
+
+* supply shared by the ip and the pixel
+vsupply supply 0 {vdd}
+xrsupply supply vdd vss rppd w=20u l=0.5u
+vground vss 0 0
+
+* reference, 200 ohm buffer output
+vvref vref_source 0 0.8
+xrvref vref_source vref vss rppd w=2u l=1.27u
+
+* clocks, 2 ns edges behind 1 kohm drivers
+vreset reset_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd} 4u {vdd} 4.002u 0)
+xrreset reset_source reset vss rppd w=0.5u l=1.67u
+vsel sel_source 0 {vdd}
+xrsel sel_source sel vss rppd w=0.5u l=1.67u
+vsample sample_source 0 pwl(0 {vdd} 2.7u {vdd} 2.702u 0 3u 0 3.002u {vdd} 5.7u {vdd} 5.702u 0)
+xrsample sample_source sample vss rppd w=0.5u l=1.67u
+
+* floating diffusion, reset level then a 50 ns transfer fall in each row
+vfd fd_drive 0 pwl(0 {fd_reset} 1.2u {fd_reset} 1.25u {fd_small} 3u {fd_small} 3.05u {fd_reset} 4.2u {fd_reset} 4.25u {fd_large})
+
+xpixel vdd vss col sel fd_drive pixel
+xline col vss column_line
+xdut vdd vss col vref reset out armreadout
+xnext vdd vss out sample held next_stage
+
+.control
+set num_threads=1
+save v(out) v(col) v(xdut.x) v(vref)
+tran 1n 6u 0 2n
+
+* a failed measure keeps its old value, so every one starts from a marker
+let unset = 1e30
+let col_before1 = unset
+let col_sample1 = unset
+let out_sample1 = unset
+let x_reset1 = unset
+let col_before2 = unset
+let col_sample2 = unset
+let out_sample2 = unset
+let x_reset2 = unset
+let vref_sample = unset
+meas tran col_before1 find v(col) at=1.199u
+meas tran col_sample1 find v(col) at=2.7u
+meas tran out_sample1 find v(out) at=2.7u
+meas tran x_reset1 find v(xdut.x) at=0.999u
+meas tran col_before2 find v(col) at=4.199u
+meas tran col_sample2 find v(col) at=5.7u
+meas tran out_sample2 find v(out) at=5.7u
+meas tran x_reset2 find v(xdut.x) at=3.999u
+meas tran vref_sample find v(vref) at=2.7u
+let missing = (col_before1 >= unset) + (col_sample1 >= unset) + (out_sample1 >= unset) + (x_reset1 >= unset) + (col_before2 >= unset) + (col_sample2 >= unset) + (out_sample2 >= unset) + (x_reset2 >= unset) + (vref_sample >= unset)
+
+* dvcol is positive for a falling column
+if missing = 0 and abs(x_reset1 - vref_sample) < 0.05 and abs(x_reset2 - vref_sample) < 0.05
+  let dvcol1_v = col_before1 - col_sample1
+  let dvcol2_v = col_before2 - col_sample2
+  let gain = (out_sample2 - out_sample1)/(dvcol2_v - dvcol1_v)
+  echo "dvcol1_v = $&dvcol1_v"
+  echo "dvcol2_v = $&dvcol2_v"
+  echo "out1_v = $&out_sample1"
+  echo "out2_v = $&out_sample2"
+  echo "gain = $&gain"
+else
+  echo "gain: invalid run, no figures"
+end
+.endc
+
+.end
