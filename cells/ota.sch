@@ -48,40 +48,40 @@ C {devices/opin.sym} -500 -230 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -500 -200 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -500 -170 0 0 {name=p7 lab=vrz}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M5
-w=20u
+w=40u
 l=1u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -150 0 0 {name=M1
-w=12u
+w=24u
 l=1u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=M2
-w=12u
+w=24u
 l=1u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 50 0 0 {name=M3
-w=7u
-l=2u
+w=8u
+l=4u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 50 0 0 {name=M4
-w=7u
-l=2u
+w=8u
+l=4u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -113,8 +113,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CC
 model=cap_cmim
-w=25.8e-6
-l=25.8e-6
+w=36.5e-6
+l=36.5e-6
 m=1
 spiceprefix=X
 }
@@ -159,18 +159,18 @@ C {devices/lab_pin.sym} 800 -200 0 0 {name=l33 lab=miller}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l34 lab=out}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l35 lab=n1}
 C {devices/lab_pin.sym} 800 100 0 0 {name=l36 lab=vss}
-T {20 uA tail, two vbp units} 70 -325 0 0 0.2 0.2 {}
-T {gm 75 uS at 10 uA} -150 -195 0 0 0.2 0.2 {}
+T {40 uA tail, four vbp units} 70 -325 0 0 0.2 0.2 {}
+T {gm 150 uS at 20 uA keeps f_u with 2 pF} -150 -195 0 0 0.2 0.2 {}
 T {well tied to tail, no body effect,} -150 -175 0 0 0.2 0.2 {}
 T {tail keeps 1 V at 3.0 V and vref 0.8 V} -150 -155 0 0 0.2 0.2 {}
 T {matched to m1} 250 -175 0 0 0.2 0.2 {}
-T {l=2u for first-stage gain,} -150 25 0 0 0.2 0.2 {}
-T {vgs close to m6} -150 45 0 0 0.2 0.2 {}
+T {l=4u, gm3 near gm1/2 cuts mirror noise} -150 25 0 0 0.2 0.2 {}
+T {w=8u keeps m1 in saturation when hot} -150 45 0 0 0.2 0.2 {}
 T {matched to m3} 250 25 0 0 0.2 0.2 {}
 T {gm6 800 uS at 100 uA,} 650 25 0 0 0.2 0.2 {}
 T {l=1u keeps c1 near 0.13 pF} 650 45 0 0 0.2 0.2 {}
 T {100 uA, ten vbp units} 650 -325 0 0 0.2 0.2 {}
 T {22 fingers of mzr set rz = 1.2/gm6,} 450 -195 0 0 0.2 0.2 {}
 T {k = cc/(cc - c1) puts the zero on p3} 450 -175 0 0 0.2 0.2 {}
-T {1 pF, bottom plate c1 on out} 830 -165 0 0 0.2 0.2 {}
+T {2 pF halves ota thermal noise, bottom plate on out} 830 -165 0 0 0.2 0.2 {}
 T {estimated wire load} 830 35 0 0 0.2 0.2 {}
