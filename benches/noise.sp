@@ -56,6 +56,12 @@ optran 1 1 1 0 10u 0
 op
 let op_out_v = v(out)
 let op_x_v = v(x)
+let op_m1_vds_v = @n.xota.xm1.nsg13_hv_pmos[vds]
+let op_m1_vdsat_v = @n.xota.xm1.nsg13_hv_pmos[vdss]
+let op_m2_vds_v = @n.xota.xm2.nsg13_hv_pmos[vds]
+let op_m2_vdsat_v = @n.xota.xm2.nsg13_hv_pmos[vdss]
+let op_m4_vds_v = @n.xota.xm4.nsg13_hv_nmos[vds]
+let op_m4_vdsat_v = @n.xota.xm4.nsg13_hv_nmos[vdss]
 let op_m6_vds_v = @n.xota.xm6.nsg13_hv_nmos[vds]
 let op_m6_vdsat_v = @n.xota.xm6.nsg13_hv_nmos[vdss]
 let op_m7_vds_v = @n.xota.xm7.nsg13_hv_pmos[vds]
@@ -64,6 +70,12 @@ let vdd_value = v(supply)
 set supply_level = "$&vdd_value"
 echo "op_out_v = $&op_out_v"
 echo "op_x_v = $&op_x_v"
+echo "op_m1_vds_v = $&op_m1_vds_v"
+echo "op_m1_vdsat_v = $&op_m1_vdsat_v"
+echo "op_m2_vds_v = $&op_m2_vds_v"
+echo "op_m2_vdsat_v = $&op_m2_vdsat_v"
+echo "op_m4_vds_v = $&op_m4_vds_v"
+echo "op_m4_vdsat_v = $&op_m4_vdsat_v"
 echo "op_m6_vds_v = $&op_m6_vds_v"
 echo "op_m6_vdsat_v = $&op_m6_vdsat_v"
 echo "op_m7_vds_v = $&op_m7_vds_v"

@@ -3,8 +3,10 @@
 namespace eval noise_sum {
     variable boltzmann 1.380649e-23
     variable op_tolerance 0.010
+    variable devices {m1 m2 m4 m6 m7}
     variable parts {
         op_out_v op_x_v
+        op_m1_vds_v op_m1_vdsat_v op_m2_vds_v op_m2_vdsat_v op_m4_vds_v op_m4_vdsat_v
         op_m6_vds_v op_m6_vdsat_v op_m7_vds_v op_m7_vdsat_v
         noise_reset_v noise_hold_out_v
         cs_f cf_f cx_f csample_f
@@ -45,15 +47,17 @@ proc noise_sum::read_parts {path} {
     return $values
 }
 
-# the hold-phase operating point must be the one the circuit reaches: out at x, M6 and M7 saturated
+# the hold-phase operating point must be the one the circuit reaches: out at x, the input pair,
+# the mirror output and the second stage saturated
 proc noise_sum::check_op {values} {
     variable op_tolerance
+    variable devices
     set out [dict get $values op_out_v]
     set x [dict get $values op_x_v]
     if {abs($out - $x) > $op_tolerance} {
         error [format "out (%.4f V) lies more than %.0f mV from x (%.4f V)" $out [expr {$op_tolerance * 1e3}] $x]
     }
-    foreach device {m6 m7} {
+    foreach device $devices {
         set vds [expr {abs([dict get $values op_${device}_vds_v])}]
         set vdsat [expr {abs([dict get $values op_${device}_vdsat_v])}]
         if {$vds <= $vdsat} {

@@ -54,6 +54,10 @@ test noise-m7-triode {M7 out of saturation fails while M6 is saturated} -body {
     noise_case noise_m7_triode.log 85
 } -returnCodes error -match glob -result {m7 is out of saturation*}
 
+test noise-m1-triode {the input device out of saturation fails} -body {
+    noise_case noise_m1_triode.log 85
+} -returnCodes error -match glob -result {m1 is out of saturation*}
+
 test noise-transient-op {a transient operating point fails} -body {
     noise_case noise_transient_op.log 85
 } -returnCodes error -match glob -result {*transient operating point}
