@@ -36,4 +36,9 @@ Splitting the 2 pF column line with rppd segments gave a singular matrix at an i
 Noise estimate over its limit
 -----------------------------
 
-The first OTA gave an estimate of 257.2 uV at tt and 85 C (signoff sim, bench noise), against 250 uV. Both phases were dominated by flicker noise of the input pair and the mirror, whose corner lies near 1 MHz in these devices.
+The first OTA (20 uA tail, gm1 75 uS, Cc 1 pF) gave an estimate of 256.7 uV at tt and 85 C (signoff sim, bench noise), against 250 uV. The per-instance totals that ngspice prints for the input devices each came out larger than the whole output noise, so they pointed at flicker noise by mistake. Summing the noise sources themselves showed channel thermal and induced gate noise of the first stage as the main part, with flicker from M1 to M4 at 4 to 7%. The tail was doubled to 40 uA (gm1 150 uS) together with Cc to 2 pF, so that f_u and the margins stayed, and the mirror went to W/L = 2 at L = 4 um to lower gm3/gm1. The estimate fell to 228.5 uV at tt (signoff sim, bench noise).
+
+First stage in triode gave a low noise figure
+---------------------------------------------
+
+A mirror of W/L below 1 at L = 6 um raised the mirror node to 1.5 to 1.9 V and pushed M1 into triode when hot, and the noise bench then read a falsely low 170 to 174 uV. The mirror is 8u/4u, which keeps 0.30 V of margin on M1. The noise estimate now gives no figure unless M1, M2 and M4 are saturated as well as M6 and M7.
