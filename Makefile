@@ -34,6 +34,7 @@ signoff: netlists
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+	tclsh scripts/offset_mean.tcl
 
 # from source: the netlists are made again before the tests and the sign-off
 ci: clean

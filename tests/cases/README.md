@@ -16,3 +16,5 @@ The noise logs stand in for the run.log of the noise bench. noise_good.log is wr
 | noise_twice.log | cs_f printed a second time |
 | noise_out_11mv.log | out 10.5 mV above x |
 | noise_out_minus_9mv.log | out 9 mV below x |
+
+The offset folders stand in for the sample folders of the offset row in a sign-off run, each written out directly. offset_good holds four samples of 1.5, -0.5, 0.25 and 0.75 mV (mean 0.5 mV, sigma 0.8416 mV). offset_missing has a sample with no figure, offset_garbled one whose figure is nan, offset_twice one with two figures, and offset_empty none.
