@@ -72,6 +72,10 @@ let op_x_v = op_x
 echo "op_out_v = $&op_out_v"
 echo "op_x_v = $&op_x_v"
 
+* nulling resistance against 1/gm6, which the replica bias holds near k = 1.2
+let rz_gm6 = @n.xota.xm6.nsg13_hv_nmos[gm] / @n.xota.xmz.nsg13_hv_nmos[gds]
+echo "rz_gm6 = $&rz_gm6"
+
 * saturation of the output stage
 let m6_margin = @n.xota.xm6.nsg13_hv_nmos[vds] - @n.xota.xm6.nsg13_hv_nmos[vdss]
 let m7_margin = @n.xota.xm7.nsg13_hv_pmos[vds] - @n.xota.xm7.nsg13_hv_pmos[vdss]

@@ -3,6 +3,21 @@ Design failures
 
 Each entry is a failure met while the first transistor cut of the column was designed, with its cause and the fix that was made.
 
+Bias current followed the supply
+--------------------------------
+
+Without cascodes the beta multiplier's reference moved 5.6% from 3.0 to 3.6 V (9.68 to 10.24 uA at tt), because the drain of M2 followed the supply. NMOS cascodes M1C and M2C pin the drain of M2 near that of M1, and the reference now moves 0.8% over the same range.
+
+PMOS cascodes ran out of headroom
+---------------------------------
+
+PMOS cascodes with stacked diodes, added as well, left M2C in triode at ss, -20 C and 3.0 V (0.06 V across it), because their body effect took up the headroom. They were dropped.
+
+Start-up pull-up drew current while running
+-------------------------------------------
+
+A 0.5u/20u pull-up with its gate on vss drew 2.3 uA at tt and 3.4 uA at ff_cold and 3.6 V, a quarter of the reference. The pull-up is 0.5u/50u with its gate on vnc, and draws 0.13 uA at tt.
+
 Nulling device too wide
 -----------------------
 
