@@ -31,7 +31,7 @@ The plan of armreadout was reviewed before any circuit was designed, by reading 
      - The start-up figure was read at the end of the ramp. A start-up branch that never turns off, a loop that collapses after release, or one started only by the displacement current of a fast ramp all passed.
      - major
      - The figure is read 20 us after the ramp, with the whole armreadout as load and reset held high. bias_ua is printed only when the start-up branch carries under 1% of the reference, and start_ua is printed beside it.
-     - startup row at 32 conditions; the planted fault tests/faults/startup_never_releases.patch must fail it
+     - startup row at 32 conditions; the planted fault tests/faults/startup_never_releases.patch must fail it. The row shows that the start-up lets go, not that it is needed: in scratch runs with the start-up device disabled the loop also started, so a zero-state test is still missing
    * - R5
      - A 1 ms ramp with the row clocks running is 333 rows, about 10 minutes of CPU a run even at a 1 ns step, far over the time that CI aims at.
      - serious
@@ -51,7 +51,7 @@ The plan of armreadout was reviewed before any circuit was designed, by reading 
      - At vref = 0.8 V the reset gate's PMOS is held off by body effect, so only the NMOS switches and dumps its channel charge on x, up to 24 mV at out, which with the gain error filled the 25 mV read-error limit.
      - major
      - The gate's channel charge is cancelled on x. The read error is budgeted as 7 mV of gain error, 4 mV of charge injection and 2 mV of offset, 13 mV against 25 mV. The offset bench prints its mean too.
-     - function rows at every corner; offset prints offset_mv, and the sign-off run prints its mean with its sigma
+     - function rows at every corner; offset prints offset_mv, and scripts/offset_mean.tcl prints the mean of the sign-off run's 30 samples (``make signoff``)
    * - R9
      - The column falls while the output rises, so the gain as first written was -4.00.
      - minor
@@ -66,7 +66,7 @@ The plan of armreadout was reviewed before any circuit was designed, by reading 
      - The bias range over the corners and their crossings was 6 to 18 uA, not 8 to 14 uA. The noise sum left out the (Cs + Cx)/Cs factor, the 85 C kT/C of the output sample and the column source.
      - minor
      - Budgets corrected, with the column source in the hold-phase .noise.
-     - startup and noise rows; the crossings run outside CI before the corners close (not run yet)
+     - startup and noise rows. The crossings outside CI were run only in part, on the first OTA sizing (column at ff, 85 C, 3.0 V; passives swapped at ss_hot and ff_cold; both loops at three crossings), and must be run again on the current cells before the corners close
 
 Runs in one CI run
 ------------------
