@@ -6,27 +6,27 @@ Each entry is a failure met while the first transistor cut of the column was des
 Bias current followed the supply
 --------------------------------
 
-Without cascodes the beta multiplier's reference moved 5.6% from 3.0 to 3.6 V (9.68 to 10.24 uA at tt), because the drain of M2 followed the supply. NMOS cascodes M1C and M2C pin the drain of M2 near that of M1, and the reference now moves 0.8% over the same range.
+Without cascodes the beta multiplier's reference moved 5.6% from 3.0 to 3.6 V (9.68 to 10.24 uA at tt), because the drain of M2 followed the supply. NMOS cascodes M1C and M2C pin the drain of M2 near that of M1, and the reference now moves 0.8% over the same range (operating-point runs of gm_bias with its loads, outside the sign-off).
 
 PMOS cascodes ran out of headroom
 ---------------------------------
 
-PMOS cascodes with stacked diodes, added as well, left M2C in triode at ss, -20 C and 3.0 V (0.06 V across it), because their body effect took up the headroom. They were dropped.
+PMOS cascodes with stacked diodes, added as well, left M2C in triode at ss, -20 C and 3.0 V (0.06 V across it, in an operating-point run outside the sign-off), because their body effect took up the headroom. They were dropped.
 
 Start-up pull-up drew current while running
 -------------------------------------------
 
-A 0.5u/20u pull-up with its gate on vss drew 2.3 uA at tt and 3.4 uA at ff_cold and 3.6 V, a quarter of the reference. The pull-up is 0.5u/50u with its gate on vnc, and draws 0.13 uA at tt.
+A 0.5u/20u pull-up with its gate on vss drew 2.3 uA at tt and 3.4 uA at ff_cold and 3.6 V, a quarter of the reference. The pull-up is 0.5u/50u with its gate on vnc, and draws 0.13 uA at tt (operating-point run outside the sign-off).
 
 Nulling device too wide
 -----------------------
 
-The first MZ (w=12u, two fingers) gave R_Z·gm6 of 0.94 at tt, below the range of 1.0 to 2.0. The replica's diode and MZ had different finger widths, so their threshold and mobility differed. MZ was rebuilt from 22 fingers of 0.3 um, the width of the replica diode MZR, which put k at about 1.2.
+The first MZ (w=12u, two fingers) gave R_Z·gm6 of 0.94 at tt (operating-point run of the unity-gain OTA, outside the sign-off), below the range of 1.0 to 2.0. The replica's diode and MZ had different finger widths, so their threshold and mobility differed. MZ was rebuilt from 22 fingers of 0.3 um, the width of the replica diode MZR, which put k at about 1.2. The sign-off run now reads 1.156 to 1.222 over the corners (rz_gm6 of the hold_loop bench).
 
 Nulling resistance tracked poorly over corners
 ----------------------------------------------
 
-With MZR at a lower overdrive than MZ, k spread from 1.13 to 1.31 over the four corners. MZR was sized for an overdrive of about 0.7 V, with the same finger width as MZ, and the spread fell to 1.16 to 1.22 (operating point of the unity-gain OTA, out at vref).
+With MZR at a lower overdrive than MZ, k spread from 1.13 to 1.31 over the four corners (operating-point runs outside the sign-off). MZR was sized for an overdrive of about 0.7 V, with the same finger width as MZ, and the spread fell to 1.16 to 1.22 (operating point of the unity-gain OTA, out at vref).
 
 Loop benches voided by an output redirection
 --------------------------------------------
@@ -41,7 +41,7 @@ A vector made in the operating-point plot (the reset gate's on-resistance, the s
 Charge cancellation depended on the reset edge
 ----------------------------------------------
 
-With a single inverter and the reset NMOS gated straight from the bench, the residual charge on x ranged from -1.2 to -8 mV input-referred over edges of 0.5 to 5 ns and the corners. A slow edge lets the OTA absorb most of the NMOS's charge while the dummy's charge lands fully on x. Reset is now buffered inside the cds cell: two inverters give the NMOS a fast edge, and a third makes reset_b after the NMOS is off. The PMOS went from 1 um to 0.5 um to cut its gate feedthrough. The residual fell to -0.14 to -1.4 mV.
+With a single inverter and the reset NMOS gated straight from the bench, the residual charge on x ranged from -1.2 to -8 mV input-referred over edges of 0.5 to 5 ns and the corners (scratch runs with a stand-in OTA, outside the sign-off). A slow edge lets the OTA absorb most of the NMOS's charge while the dummy's charge lands fully on x. Reset is now buffered inside the cds cell: two inverters give the NMOS a fast edge, and a third makes reset_b after the NMOS is off. The PMOS went from 1 um to 0.5 um to cut its gate feedthrough. The residual fell to -0.14 to -1.4 mV in the same runs. With the current cells, the charge that reaches x is -0.13 to -0.68 fC over the corners (copies of the offset deck with mismatch off, on the first OTA sizing).
 
 Column line model did not converge
 ----------------------------------
@@ -56,4 +56,4 @@ The first OTA (20 uA tail, gm1 75 uS, Cc 1 pF) gave an estimate of 256.7 uV at t
 First stage in triode gave a low noise figure
 ---------------------------------------------
 
-A mirror of W/L below 1 at L = 6 um raised the mirror node to 1.5 to 1.9 V and pushed M1 into triode when hot, and the noise bench then read a falsely low 170 to 174 uV. The mirror is 8u/4u, which keeps 0.30 V of margin on M1. The noise estimate now gives no figure unless M1, M2 and M4 are saturated as well as M6 and M7.
+A mirror of W/L below 1 at L = 6 um raised the mirror node to 1.5 to 1.9 V and pushed M1 into triode when hot (operating-point runs outside the sign-off), and the noise bench then read a falsely low 170 to 174 uV. The mirror is 8u/4u, which keeps 0.30 V of margin on M1. The noise estimate now gives no figure unless M1, M2 and M4 are saturated as well as M6 and M7.
