@@ -1,10 +1,6 @@
 armreadout hold-phase loop gain, broken at the ota output
 
-.include build/netlists/gm_bias.spice
-.include build/netlists/rz_bias.spice
-.include build/netlists/ota.spice
-.include build/netlists/cds.spice
-.include build/netlists/column_source.spice
+.include spice/armreadout.spice
 .include benches/parts/pixel.spice
 .include benches/parts/next_stage.spice
 
@@ -28,15 +24,8 @@ vsample sample_source 0 {vdd}
 xrsample sample_source sample vss rppd w=0.5u l=1.67u
 vfd fd_drive 0 {fd_reset}
 
-* the column as in armreadout, with ota_out split from out
-xbias vdd vss vbp vbn gm_bias
-xreplica vdd vss vbp vrz rz_bias
-xota vdd vss vref x ota_out vbp vrz ota
-xcds vdd vss col x out reset cds
-xsource vdd vss col vbn vbp column_source
-xwire_x x vss cparasitic c=8f
-xwire_out out vss cparasitic c=20f
-xwire_col col vss cparasitic c=15f
+* the column, with ota_out split from out
+xcore vdd vss col vref reset x ota_out out armreadout_core
 
 * loop probe: series voltage and shunt current injection
 vprobe out ota_out dc 0 ac 0
@@ -73,12 +62,12 @@ echo "op_out_v = $&op_out_v"
 echo "op_x_v = $&op_x_v"
 
 * nulling resistance against 1/gm6, which the replica bias holds near k = 1.2
-let rz_gm6 = @n.xota.xm6.nsg13_hv_nmos[gm] / @n.xota.xmz.nsg13_hv_nmos[gds]
+let rz_gm6 = @n.xcore.xota.xm6.nsg13_hv_nmos[gm] / @n.xcore.xota.xmz.nsg13_hv_nmos[gds]
 echo "rz_gm6 = $&rz_gm6"
 
 * saturation of the output stage
-let m6_margin = @n.xota.xm6.nsg13_hv_nmos[vds] - @n.xota.xm6.nsg13_hv_nmos[vdss]
-let m7_margin = @n.xota.xm7.nsg13_hv_pmos[vds] - @n.xota.xm7.nsg13_hv_pmos[vdss]
+let m6_margin = @n.xcore.xota.xm6.nsg13_hv_nmos[vds] - @n.xcore.xota.xm6.nsg13_hv_nmos[vdss]
+let m7_margin = @n.xcore.xota.xm7.nsg13_hv_pmos[vds] - @n.xcore.xota.xm7.nsg13_hv_pmos[vdss]
 echo "hold_loop: saturation margins m6 $&m6_margin V, m7 $&m7_margin V"
 let valid = (abs(op_out - op_x) le 10m) * (m6_margin gt 0) * (m7_margin gt 0)
 if valid = 0

@@ -1,10 +1,6 @@
 armreadout input-referred noise estimate from .noise of the reset and hold phases
 
-.include build/netlists/gm_bias.spice
-.include build/netlists/rz_bias.spice
-.include build/netlists/ota.spice
-.include build/netlists/cds.spice
-.include build/netlists/column_source.spice
+.include spice/armreadout.spice
 .include benches/parts/pixel.spice
 .include benches/parts/next_stage.spice
 
@@ -28,15 +24,8 @@ vsample sample_source 0 {vdd}
 xrsample sample_source sample vss rppd w=0.5u l=1.67u
 vfd fd_drive 0 {fd_reset} ac 1
 
-* the column as in armreadout
-xbias vdd vss vbp vbn gm_bias
-xreplica vdd vss vbp vrz rz_bias
-xota vdd vss vref x out vbp vrz ota
-xcds vdd vss col x out reset cds
-xsource vdd vss col vbn vbp column_source
-xwire_x x vss cparasitic c=8f
-xwire_out out vss cparasitic c=20f
-xwire_col col vss cparasitic c=15f
+* the column
+xcore vdd vss col vref reset x out out armreadout_core
 
 * measurement aid, not part of the column: with reset low nothing else sets x at dc.
 * 1 Gohm with Cf puts a pole near 0.6 kHz, far below the crossover, and adds no noise.
@@ -56,16 +45,16 @@ optran 1 1 1 0 10u 0
 op
 let op_out_v = v(out)
 let op_x_v = v(x)
-let op_m1_vds_v = @n.xota.xm1.nsg13_hv_pmos[vds]
-let op_m1_vdsat_v = @n.xota.xm1.nsg13_hv_pmos[vdss]
-let op_m2_vds_v = @n.xota.xm2.nsg13_hv_pmos[vds]
-let op_m2_vdsat_v = @n.xota.xm2.nsg13_hv_pmos[vdss]
-let op_m4_vds_v = @n.xota.xm4.nsg13_hv_nmos[vds]
-let op_m4_vdsat_v = @n.xota.xm4.nsg13_hv_nmos[vdss]
-let op_m6_vds_v = @n.xota.xm6.nsg13_hv_nmos[vds]
-let op_m6_vdsat_v = @n.xota.xm6.nsg13_hv_nmos[vdss]
-let op_m7_vds_v = @n.xota.xm7.nsg13_hv_pmos[vds]
-let op_m7_vdsat_v = @n.xota.xm7.nsg13_hv_pmos[vdss]
+let op_m1_vds_v = @n.xcore.xota.xm1.nsg13_hv_pmos[vds]
+let op_m1_vdsat_v = @n.xcore.xota.xm1.nsg13_hv_pmos[vdss]
+let op_m2_vds_v = @n.xcore.xota.xm2.nsg13_hv_pmos[vds]
+let op_m2_vdsat_v = @n.xcore.xota.xm2.nsg13_hv_pmos[vdss]
+let op_m4_vds_v = @n.xcore.xota.xm4.nsg13_hv_nmos[vds]
+let op_m4_vdsat_v = @n.xcore.xota.xm4.nsg13_hv_nmos[vdss]
+let op_m6_vds_v = @n.xcore.xota.xm6.nsg13_hv_nmos[vds]
+let op_m6_vdsat_v = @n.xcore.xota.xm6.nsg13_hv_nmos[vdss]
+let op_m7_vds_v = @n.xcore.xota.xm7.nsg13_hv_pmos[vds]
+let op_m7_vdsat_v = @n.xcore.xota.xm7.nsg13_hv_pmos[vdss]
 let vdd_value = v(supply)
 set supply_level = "$&vdd_value"
 echo "op_out_v = $&op_out_v"
@@ -82,7 +71,7 @@ echo "op_m7_vds_v = $&op_m7_vds_v"
 echo "op_m7_vdsat_v = $&op_m7_vdsat_v"
 
 * capacitance on x besides Cs and Cf: input gate, switch junctions, wire
-let cx = @n.xota.xm1.nsg13_hv_pmos[cgg] + @n.xcds.xmn.nsg13_hv_nmos[cjd] + @n.xcds.xmd.nsg13_hv_nmos[cjd] + @n.xcds.xmd.nsg13_hv_nmos[cjs] + @n.xcds.xmp.nsg13_hv_pmos[cjs] + 8f
+let cx = @n.xcore.xota.xm1.nsg13_hv_pmos[cgg] + @n.xcore.xcds.xmn.nsg13_hv_nmos[cjd] + @n.xcore.xcds.xmd.nsg13_hv_nmos[cjd] + @n.xcore.xcds.xmd.nsg13_hv_nmos[cjs] + @n.xcore.xcds.xmp.nsg13_hv_pmos[cjs] + 8f
 echo "cx_f = $&cx"
 
 * the cell's unit capacitors, 8 and 2 of 125 fF, and the next stage's 1 pF

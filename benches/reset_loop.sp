@@ -1,10 +1,6 @@
 armreadout reset-phase (autozero) loop gain, broken at the ota output
 
-.include build/netlists/gm_bias.spice
-.include build/netlists/rz_bias.spice
-.include build/netlists/ota.spice
-.include build/netlists/cds.spice
-.include build/netlists/column_source.spice
+.include spice/armreadout.spice
 .include benches/parts/pixel.spice
 .include benches/parts/next_stage.spice
 
@@ -28,15 +24,8 @@ vsample sample_source 0 {vdd}
 xrsample sample_source sample vss rppd w=0.5u l=1.67u
 vfd fd_drive 0 {fd_reset}
 
-* the column as in armreadout, with ota_out split from out
-xbias vdd vss vbp vbn gm_bias
-xreplica vdd vss vbp vrz rz_bias
-xota vdd vss vref x ota_out vbp vrz ota
-xcds vdd vss col x out reset cds
-xsource vdd vss col vbn vbp column_source
-xwire_x x vss cparasitic c=8f
-xwire_out out vss cparasitic c=20f
-xwire_col col vss cparasitic c=15f
+* the column, with ota_out split from out
+xcore vdd vss col vref reset x ota_out out armreadout_core
 
 * loop probe: series voltage and shunt current injection
 vprobe out ota_out dc 0 ac 0
@@ -63,8 +52,8 @@ if op_out ge unset
 end
 
 * saturation of the output stage
-let m6_margin = @n.xota.xm6.nsg13_hv_nmos[vds] - @n.xota.xm6.nsg13_hv_nmos[vdss]
-let m7_margin = @n.xota.xm7.nsg13_hv_pmos[vds] - @n.xota.xm7.nsg13_hv_pmos[vdss]
+let m6_margin = @n.xcore.xota.xm6.nsg13_hv_nmos[vds] - @n.xcore.xota.xm6.nsg13_hv_nmos[vdss]
+let m7_margin = @n.xcore.xota.xm7.nsg13_hv_pmos[vds] - @n.xcore.xota.xm7.nsg13_hv_pmos[vdss]
 echo "reset_loop: out $&op_out V, saturation margins m6 $&m6_margin V, m7 $&m7_margin V"
 if m6_margin le 0 or m7_margin le 0
   echo "reset_loop: output stage out of saturation, no figures"
@@ -72,7 +61,7 @@ if m6_margin le 0 or m7_margin le 0
 end
 
 * reset gate on-resistance from the channel conductances of its two devices
-let gate_gds = @n.xcds.xmn.nsg13_hv_nmos[gds] + @n.xcds.xmp.nsg13_hv_pmos[gds]
+let gate_gds = @n.xcore.xcds.xmn.nsg13_hv_nmos[gds] + @n.xcore.xcds.xmp.nsg13_hv_pmos[gds]
 let ron_kohm = 1e-3/gate_gds
 set ron_value = "$&ron_kohm"
 

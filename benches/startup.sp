@@ -29,7 +29,7 @@ xdut vdd vss col vref reset out armreadout
 
 .control
 set num_threads=1
-save @n.xdut.xbias.xmref.nsg13_hv_pmos[ids] @n.xdut.xbias.xmstart.nsg13_hv_nmos[ids]
+save @n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids] @n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids]
 tran $&tmax $&tend 0 $&tmax
 
 * read the last point, and only when the run reached its end
@@ -38,8 +38,8 @@ let time_last = time[last]
 if time_last < tend - tmax
   echo startup: run stopped at $&time_last s before its end at $&tend s so no figures
 else
-  let start_ua = abs(@n.xdut.xbias.xmstart.nsg13_hv_nmos[ids][last]) * 1e6
-  let bias_ua = abs(@n.xdut.xbias.xmref.nsg13_hv_pmos[ids][last]) * 1e6
+  let start_ua = abs(@n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids][last]) * 1e6
+  let bias_ua = abs(@n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids][last]) * 1e6
   echo start_ua = $&start_ua
   if start_ua < 0.01 * bias_ua
     echo bias_ua = $&bias_ua

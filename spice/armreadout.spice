@@ -6,9 +6,14 @@
 .include ../build/netlists/column_source.spice
 
 .subckt armreadout vdd vss col vref reset out
+xcore vdd vss col vref reset x out out armreadout_core
+.ends armreadout
+
+* the column with x and the ota output brought out, so that the loop testbenches can break the loop there
+.subckt armreadout_core vdd vss col vref reset x ota_out out
 xbias vdd vss vbp vbn gm_bias
 xreplica vdd vss vbp vrz rz_bias
-xota vdd vss vref x out vbp vrz ota
+xota vdd vss vref x ota_out vbp vrz ota
 xcds vdd vss col x out reset cds
 xsource vdd vss col vbn vbp column_source
 
@@ -16,4 +21,4 @@ xsource vdd vss col vbn vbp column_source
 xwire_x x vss cparasitic c=8f
 xwire_out out vss cparasitic c=20f
 xwire_col col vss cparasitic c=15f
-.ends armreadout
+.ends armreadout_core

@@ -30,7 +30,7 @@ The OTA is a two-stage Miller amplifier whose nulling resistor is an NMOS in tri
 | ota | PMOS input pair (well on the tail), NMOS mirror, 40 uA tail, M6 common source at 100 uA, M7 load, triode nulling device MZ, 2 pF cap_cmim Miller capacitor |
 | cds | Cs of 8 and Cf of 2 separate 125 fF cap_cmim units, reset transmission gate from x to out with a half-size dummy on x, reset buffers that make reset_b after the gate is off |
 | column_source | cascoded 10 uA NMOS sink mirrored from vbn, cascode bias from a 5 uA branch fed by vbp |
-| armreadout | the column as one SPICE subcircuit above the leaves, with estimated wire loads on x, out and col |
+| armreadout | the column as one SPICE subcircuit above the leaves, through armreadout_core, which holds the leaves and the estimated wire loads on x, out and col and brings out x and the OTA output for the loop testbenches |
 
 ## Results
 
