@@ -1,5 +1,7 @@
 # input-referred noise estimate of the noise bench, from the parts that the deck prints in run.log
 
+source [file join [file dirname [file normalize [info script]]] cli.tcl]
+
 namespace eval noise_sum {
     variable boltzmann 1.380649e-23
     variable op_tolerance 0.010
@@ -95,13 +97,7 @@ proc noise_sum::estimate {values temp_c} {
 }
 
 proc noise_sum::main {argv} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    } else {
-        set path run.log
-    }
+    set path [cli::input_path $argv run.log]
     if {![info exists ::env(SIGNOFF_TEMP)]} {
         error "SIGNOFF_TEMP is not set"
     }
@@ -114,9 +110,4 @@ proc noise_sum::main {argv} {
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {noise_sum::main $argv} message]} {
-        puts stderr "noise_sum: $message"
-        exit 1
-    }
-}
+cli::run noise_sum [info script]

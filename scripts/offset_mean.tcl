@@ -1,5 +1,7 @@
 # mean and spread of offset_mv over the mismatch samples of a sign-off run, which prints only the sigma
 
+source [file join [file dirname [file normalize [info script]]] cli.tcl]
+
 namespace eval offset_mean {
     variable default_folder build/signoff/armreadout/spec/offset
 }
@@ -64,9 +66,4 @@ proc offset_mean::main {argv} {
     puts [format "offset_sigma_mv = %.4f" [dict get $result offset_sigma_mv]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {offset_mean::main $argv} message]} {
-        puts stderr "offset_mean: $message"
-        exit 1
-    }
-}
+cli::run offset_mean [info script]

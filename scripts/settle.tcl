@@ -1,5 +1,7 @@
 # settling time of the column bench's output step, read from the out.txt that the deck writes
 
+source [file join [file dirname [file normalize [info script]]] cli.tcl]
+
 namespace eval settle {
     variable edge 1.2e-6
     variable window 0.5e-6
@@ -136,13 +138,7 @@ proc settle::measure {times values} {
 }
 
 proc settle::main {argv} {
-    if {[llength $argv] > 0} {
-        set path [lindex $argv 0]
-    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) out.txt]
-    } else {
-        set path out.txt
-    }
+    set path [cli::input_path $argv out.txt]
     lassign [read_waveform $path] times values
     set result [measure $times $values]
     puts [format "settle_final_v = %.6f" [dict get $result final_v]]
@@ -150,9 +146,4 @@ proc settle::main {argv} {
     puts [format "settle_us = %.5f" [dict get $result settle_us]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {settle::main $argv} message]} {
-        puts stderr "settle: $message"
-        exit 1
-    }
-}
+cli::run settle [info script]

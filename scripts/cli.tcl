@@ -1,0 +1,25 @@
+# the command-line entry shared by the measurement scripts
+
+namespace eval cli {}
+
+# the input file: the first argument, else FILENAME in the signoff run folder, else in the current folder
+proc cli::input_path {argv filename} {
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) $filename]
+    }
+    return $filename
+}
+
+# run NAME::main when SCRIPT is the program that tclsh was started on; any error is printed and exits 1
+proc cli::run {name script} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[catch {${name}::main $::argv} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
