@@ -89,7 +89,7 @@ armreadout needs these tools, which the machine provides: `signoff`, the project
 | cells/ | the five leaf cells as xschem schematics and symbols |
 | spice/armreadout.spice | the top |
 | benches/ | one ngspice deck for each transistor row, and the bench parts (pixel follower, column line, next stage) |
-| scripts/ | settling time, noise estimate and offset mean, in Tcl |
+| scripts/ | settling time, noise estimate and offset mean, in Tcl, with their shared command-line entry (cli.tcl), and the set-up step |
 | tests/ | tcltest cases (`make test`), their inputs in tests/cases, the planted fault in tests/faults |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | doc/ | the design review and the design failures |
