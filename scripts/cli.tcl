@@ -1,6 +1,20 @@
-# the command-line entry shared by the measurement scripts
+# the command-line entry and the input reading shared by the measurement scripts
 
-namespace eval cli {}
+namespace eval cli {
+    # a plain decimal or exponent number as ngspice prints it
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# the whole text of PATH; a file that is not there fails with "no WHAT PATH"
+proc cli::read_text {path what} {
+    if {![file readable $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 # the input file: the first argument, else FILENAME in the signoff run folder, else in the current folder
 proc cli::input_path {argv filename} {

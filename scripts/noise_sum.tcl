@@ -18,22 +18,16 @@ namespace eval noise_sum {
 # every part exactly once, as "name = number"; anything that looks like a part but does not parse fails
 proc noise_sum::read_parts {path} {
     variable parts
-    if {![file readable $path]} {
-        error "no simulation log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [cli::read_text $path "simulation log"]
 
     if {[regexp -nocase {transient op} $text]} {
         error "ngspice fell back to its transient operating point"
     }
     set values [dict create]
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach line [split $text \n] {
         if {![regexp {^\s*([a-z0-9_]+)\s*=\s*(.*?)\s*$} $line -> name value]} continue
         if {$name ni $parts} continue
-        if {![regexp $number $value]} {
+        if {![regexp $cli::number $value]} {
             error "unparsed value of $name: $value"
         }
         if {[dict exists $values $name]} {

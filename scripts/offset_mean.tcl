@@ -7,18 +7,12 @@ namespace eval offset_mean {
 }
 
 proc offset_mean::read_sample {path} {
-    if {![file readable $path]} {
-        error "no log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [cli::read_text $path log]
 
     set found {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     foreach line [split $text \n] {
         if {![regexp {^\s*offset_mv\s*=\s*(.*?)\s*$} $line -> value]} continue
-        if {![regexp $number $value]} {
+        if {![regexp $cli::number $value]} {
             error "unparsed offset_mv in $path: $value"
         }
         lappend found $value

@@ -12,16 +12,11 @@ namespace eval settle {
 }
 
 proc settle::read_waveform {path} {
-    if {![file readable $path]} {
-        error "no waveform file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [cli::read_text $path "waveform file"] \n]
 
     set times {}
     set values {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set number $cli::number
     foreach line $lines {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue

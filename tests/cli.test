@@ -50,4 +50,23 @@ test cli-sourced-does-not-run {a script that is sourced runs no main} -body {
     cli::run quiet /no/such/script.tcl
 } -result {}
 
+test cli-read-missing {a file that is not there fails with its description} -body {
+    cli::read_text /no/such/run.log "simulation log"
+} -returnCodes error -result {no simulation log /no/such/run.log}
+
+test cli-read-text {the whole text comes back} -body {
+    set path [makeFile "a = 1\nb = 2" read.txt]
+    string trim [cli::read_text $path log]
+} -cleanup {
+    removeFile read.txt
+} -result "a = 1\nb = 2"
+
+test cli-number-accepts {numbers as ngspice prints them} -body {
+    lmap value {1 -2 +3.5 .25 1.5e-3 -4.0E+02 7.} {regexp $cli::number $value}
+} -result {1 1 1 1 1 1 1}
+
+test cli-number-rejects {garbled numbers and words} -body {
+    lmap value {{} abc 1.2.3 1e nan -inf {1 2} 0x10 --1} {regexp $cli::number $value}
+} -result {0 0 0 0 0 0 0 0 0}
+
 cleanupTests
