@@ -3,31 +3,26 @@ armreadout gain, two rows at two pixel levels
 .include spice/armreadout.spice
 .include benches/parts/pixel.spice
 .include benches/parts/next_stage.spice
+.include benches/parts/surroundings.spice
 
 .param fd_reset=2.6 fd_small=2.541 fd_large=2.305
 
-* supply shared by the ip and the pixel
+* supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
-xrsupply supply vdd vss rppd w=20u l=0.5u
 vground vss 0 0
 
-* reference, 200 ohm buffer output
+* reference, 0.8 V
 vvref vref_source 0 0.8
-xrvref vref_source vref vss rppd w=2u l=1.27u
 
-* clocks, 2 ns edges behind 1 kohm drivers
+* clocks, 2 ns edges
 vreset reset_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd} 4u {vdd} 4.002u 0)
-xrreset reset_source reset vss rppd w=0.5u l=1.67u
 vsel sel_source 0 {vdd}
-xrsel sel_source sel vss rppd w=0.5u l=1.67u
 vsample sample_source 0 pwl(0 {vdd} 2.7u {vdd} 2.702u 0 3u 0 3.002u {vdd} 5.7u {vdd} 5.702u 0)
-xrsample sample_source sample vss rppd w=0.5u l=1.67u
 
 * floating diffusion, reset level then a 50 ns transfer fall in each row
 vfd fd_drive 0 pwl(0 {fd_reset} 1.2u {fd_reset} 1.25u {fd_small} 3u {fd_small} 3.05u {fd_reset} 4.2u {fd_reset} 4.25u {fd_large})
 
-xpixel vdd vss col sel fd_drive pixel
-xline col vss column_line
+xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
 xdut vdd vss col vref reset out armreadout
 xnext vdd vss out sample held next_stage
 

@@ -3,25 +3,21 @@ armreadout input-referred noise estimate from .noise of the reset and hold phase
 .include spice/armreadout.spice
 .include benches/parts/pixel.spice
 .include benches/parts/next_stage.spice
+.include benches/parts/surroundings.spice
 
 .param fd_reset=2.6
 
-* supply shared by the ip and the pixel
+* supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
-xrsupply supply vdd vss rppd w=20u l=0.5u
 vground vss 0 0
 
-* reference, 200 ohm buffer output
+* reference, 0.8 V
 vvref vref_source 0 0.8
-xrvref vref_source vref vss rppd w=2u l=1.27u
 
 * hold phase first: reset low, row selected, sampling switch closed
 vreset reset_source 0 0
-xrreset reset_source reset vss rppd w=0.5u l=1.67u
 vsel sel_source 0 {vdd}
-xrsel sel_source sel vss rppd w=0.5u l=1.67u
 vsample sample_source 0 {vdd}
-xrsample sample_source sample vss rppd w=0.5u l=1.67u
 vfd fd_drive 0 {fd_reset} ac 1
 
 * the column
@@ -31,8 +27,7 @@ xcore vdd vss col vref reset x out out armreadout_core
 * 1 Gohm with Cf puts a pole near 0.6 kHz, far below the crossover, and adds no noise.
 raid out x 1g noisy=0
 
-xpixel vdd vss col sel fd_drive pixel
-xline col vss column_line
+xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
 xnext vdd vss out sample held next_stage
 
 .control

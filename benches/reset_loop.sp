@@ -3,25 +3,21 @@ armreadout reset-phase (autozero) loop gain, broken at the ota output
 .include spice/armreadout.spice
 .include benches/parts/pixel.spice
 .include benches/parts/next_stage.spice
+.include benches/parts/surroundings.spice
 
 .param fd_reset=2.6
 
-* supply shared by the ip and the pixel
+* supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
-xrsupply supply vdd vss rppd w=20u l=0.5u
 vground vss 0 0
 
-* reference, 200 ohm buffer output
+* reference, 0.8 V
 vvref vref_source 0 0.8
-xrvref vref_source vref vss rppd w=2u l=1.27u
 
 * reset phase: reset high, row selected, sampling switch closed
 vreset reset_source 0 {vdd}
-xrreset reset_source reset vss rppd w=0.5u l=1.67u
 vsel sel_source 0 {vdd}
-xrsel sel_source sel vss rppd w=0.5u l=1.67u
 vsample sample_source 0 {vdd}
-xrsample sample_source sample vss rppd w=0.5u l=1.67u
 vfd fd_drive 0 {fd_reset}
 
 * the column, with ota_out split from out
@@ -31,8 +27,7 @@ xcore vdd vss col vref reset x ota_out out armreadout_core
 vprobe out ota_out dc 0 ac 0
 iprobe vss ota_out dc 0 ac 0
 
-xpixel vdd vss col sel fd_drive pixel
-xline col vss column_line
+xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
 xnext vdd vss out sample held next_stage
 
 .control

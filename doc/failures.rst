@@ -57,3 +57,8 @@ First stage in triode gave a low noise figure
 ---------------------------------------------
 
 A mirror of W/L below 1 at L = 6 um raised the mirror node to 1.5 to 1.9 V and pushed M1 into triode when hot (operating-point runs outside the sign-off), and the noise bench then read a falsely low 170 to 174 uV. The mirror is 8u/4u, which keeps 0.30 V of margin on M1. The noise estimate now gives no figure unless M1, M2 and M4 are saturated as well as M6 and M7.
+
+Shared bench part moved the offset samples
+------------------------------------------
+
+When the source impedances, the pixel, the column line and the next stage of six decks went into one bench part, the offset bench at tt gave a sigma of 0.454 mV over its 30 samples instead of 0.510 mV (signoff sim, bench offset, before and after). The next stage's devices now expanded before the column's, which changed the order of the mismatch draws, so the column drew other samples. The next stage stays in each deck after the column, and the offset bench gives 0.5097 mV again (signoff sim, bench offset, tt); the other five decks gave the same figures at tt as before.

@@ -88,7 +88,7 @@ armreadout needs these tools, which the machine provides: `signoff`, the project
 |---|---|
 | cells/ | the five leaf cells as xschem schematics and symbols |
 | spice/armreadout.spice | the top |
-| benches/ | one ngspice deck for each transistor row, and the bench parts (pixel follower, column line, next stage) |
+| benches/ | one ngspice deck for each transistor row, and the bench parts (pixel follower, column line, next stage, and the source impedances with the pixel and line that six decks share) |
 | scripts/ | settling time, noise estimate and offset mean, in Tcl, with their shared command-line entry (cli.tcl), and the set-up step |
 | tests/ | tcltest cases (`make test`), their inputs in tests/cases, the planted fault in tests/faults |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
