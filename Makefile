@@ -2,11 +2,13 @@ CELLS := gm_bias rz_bias ota cds column_source
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
+LAYOUTS := ota rz_bias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists column test signoff ci clean
+.PHONY: all setup netlists layout column test signoff ci clean
 
 all: netlists
 
@@ -22,6 +24,14 @@ build/netlists/%.spice: cells/%.sch cells/%.sym xschemrc
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlists/$*.raw.spice > $@
 	@rm -f build/netlists/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+layout: setup $(LAYOUTS:%=build/layout/%.gds)
+
+# each script draws its cell and writes build/layout/CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@ not written"; exit 1; }
 
 column: netlists
 	signoff sim signoff/armreadout.toml column --corner tt
