@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists layout column test signoff ci clean
+.PHONY: all setup netlists layout column test signoff crossings gain-mismatch ci clean
 
 all: netlists
 
@@ -45,6 +45,17 @@ signoff: netlists
 	  signoff run $$config || exit 1; \
 	done
 	tclsh scripts/offset_mean.tcl
+
+# outside CI: each block's shortest bench at the crossings, and the gain over 30 mismatch samples
+CROSSING_BENCHES := column gain hold_loop reset_loop startup noise
+JOBS ?= $(shell nproc)
+
+crossings: netlists
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j $(JOBS)
+	tclsh scripts/crossings_table.tcl build/crossings/spec/values.csv > build/crossings/table.rst
+
+gain-mismatch: netlists
+	signoff sim sweeps/gain_mismatch.toml gain --out build/gain_mismatch -j $(JOBS)
 
 # from source: the netlists are made again before the tests and the sign-off
 ci: clean
