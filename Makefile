@@ -3,12 +3,13 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 LAYOUTS := ota rz_bias
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists layout column test signoff crossings gain-mismatch ci clean
+.PHONY: all setup netlists layout layout-png column test signoff crossings gain-mismatch ci clean
 
 all: netlists
 
@@ -32,6 +33,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; exit 1; }
+
+# pictures of the drawn cells for the documentation, committed
+layout-png: layout
+	@for cell in $(LAYOUTS); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 column: netlists
 	signoff sim signoff/armreadout.toml column --corner tt
