@@ -38,8 +38,6 @@ N 420 -120 420 -100 {lab=n1}
 N 420 -150 440 -150 {lab=vss}
 N 800 -180 800 -200 {lab=miller}
 N 800 -120 800 -100 {lab=out}
-N 800 20 800 0 {lab=n1}
-N 800 80 800 100 {lab=vss}
 C {devices/iopin.sym} -500 -350 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -500 -320 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -500 -290 0 0 {name=p3 lab=inp}
@@ -118,11 +116,6 @@ l=36.5e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 800 50 0 0 {name=CW
-model=cparasitic
-C=10f
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -40 -300 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l3 lab=tail}
@@ -157,8 +150,6 @@ C {devices/lab_pin.sym} 420 -100 0 0 {name=l31 lab=n1}
 C {devices/lab_pin.sym} 440 -150 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 800 -200 0 0 {name=l33 lab=miller}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l34 lab=out}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l35 lab=n1}
-C {devices/lab_pin.sym} 800 100 0 0 {name=l36 lab=vss}
 T {40 uA tail, four vbp units} 70 -325 0 0 0.2 0.2 {}
 T {gm 150 uS at 20 uA keeps f_u with 2 pF} -150 -195 0 0 0.2 0.2 {}
 T {well tied to tail, no body effect,} -150 -175 0 0 0.2 0.2 {}
@@ -173,4 +164,3 @@ T {100 uA, ten vbp units} 650 -325 0 0 0.2 0.2 {}
 T {22 fingers of mzr set rz = 1.2/gm6,} 450 -195 0 0 0.2 0.2 {}
 T {k = cc/(cc - c1) puts the zero on p3} 450 -175 0 0 0.2 0.2 {}
 T {2 pF halves ota thermal noise, bottom plate on out} 830 -165 0 0 0.2 0.2 {}
-T {estimated wire load} 830 35 0 0 0.2 0.2 {}
