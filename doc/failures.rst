@@ -62,3 +62,23 @@ Shared bench part moved the offset samples
 ------------------------------------------
 
 When the source impedances, the pixel, the column line and the next stage of six decks went into one bench part, the offset bench at tt gave a sigma of 0.454 mV over its 30 samples instead of 0.510 mV (signoff sim, bench offset, before and after). The next stage's devices now expanded before the column's, which changed the order of the mismatch draws, so the column drew other samples. The next stage stays in each deck after the column, and the offset bench gives 0.5097 mV again (signoff sim, bench offset, tt); the other five decks gave the same figures at tt as before.
+
+Gate straps of the device generator too close to the strips
+-----------------------------------------------------------
+
+The first OTA layout joined each row's gates with the generator's own straps (conn_gates 1). Magic's DRC of that script (drc check in a scratch run, outside the sign-off) gave 342 Metal2 spacing errors (M2.b), because the strap lies 0.105 um above the source and drain strips. The rows are now drawn without the straps, and the gates are joined by metal3 tracks over their contacts.
+
+Contacts of the nulling device below minimum area
+-------------------------------------------------
+
+On the 0.3 um fingers of MZ the generator's source and drain pads are 0.063 um² in Metal1 and 0.058 um² in Metal2, below M1.d and M2.d (the same Magic DRC run). The gate contacts above and below lay 0.16 um from the pads, so the pads could not grow. MZ now has gate contacts on top only (botc 0), and its pads are drawn downwards to 0.117 um² and 0.15 um².
+
+pSD too close to the nulling device's gates
+-------------------------------------------
+
+With the gate contacts on top only, the kit's DRC deck gave 22 pSD.j and 22 pSD.j1 errors along the bottom of MZ's guard ring (signoff run signoff/ota.toml --only drc), because the generator kept the ring where a contact row would have been. The ring was moved out by set_y_to_guard 0.7, and the next run of the same check found no error.
+
+Loop bench can't probe the extracted OTA
+----------------------------------------
+
+The first full run of the drawn OTA (signoff run signoff/ota.toml -j 2) gave no phase_margin at any corner: "no such device or model name n.xcore.xota.xm6.nsg13_hv_nmos". The extracted netlist numbers its transistors, one per finger (X0 to X62), so the schematic names xm6, xmz and xm7 that hold_loop probes for R_Z·gm6 and the saturation margins no longer exist. reset_loop and noise probe the OTA the same way. This is not mended yet. A copy of hold_loop with each probe summed over the extracted fingers, run outside the sign-off on the same extracted netlist, gave a phase margin of 91.46 to 92.36 deg and R_Z·gm6 of 1.156 to 1.222 over the four corners.
