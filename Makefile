@@ -2,13 +2,13 @@ CELLS := gm_bias rz_bias ota cds column_source
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
-LAYOUTS := ota rz_bias
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists layout column test signoff ci clean
+.PHONY: all setup netlists layout rules column test signoff ci clean
 
 all: netlists
 
@@ -32,6 +32,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; exit 1; }
+
+# the kit's latch-up and wide-metal rules, measured by the project on every drawn cell
+rules: setup
+	tclsh scripts/layout_rules.tcl $(LAYOUTS:%=build/layout/%.gds)
 
 column: netlists
 	signoff sim signoff/armreadout.toml column --corner tt
