@@ -62,3 +62,13 @@ Shared bench part moved the offset samples
 ------------------------------------------
 
 When the source impedances, the pixel, the column line and the next stage of six decks went into one bench part, the offset bench at tt gave a sigma of 0.454 mV over its 30 samples instead of 0.510 mV (signoff sim, bench offset, before and after). The next stage's devices now expanded before the column's, which changed the order of the mismatch draws, so the column drew other samples. The next stage stays in each deck after the column, and the offset bench gives 0.5097 mV again (signoff sim, bench offset, tt); the other five decks gave the same figures at tt as before.
+
+Replica diode's contact strips under the metal1 area rule
+----------------------------------------------------------
+
+The first drawn rz_bias failed M1.d four times in the kit's deck (signoff run signoff/rz_bias.toml --only drc,lvs), at the contact strips of MZR. A 0.3 um finger gives the generator's metal1 strips an area of 0.063 um², under the 0.09 um² minimum. Each strip is extended by 0.25 um of metal1 below the diffusion, and the deck finds no error.
+
+Wide-metal spacing missed between two wide lines
+------------------------------------------------
+
+The first version of the rule script measured the wide-metal spacing as the kit's deck does, with shielding on. The tcltest cases of two 10.5 um Metal1 lines 0.55 um apart, two 10.5 um Metal4 lines 0.55 um apart and two 6 um TopMetal2 lines 4.9 um apart passed (make test). The edges that a wide line shares with its own wide part shield the second wide line from it. The kit's deck misses the same cases: two 0.35 um Metal1 lines 0.21 um apart and two 10.5 um lines 0.55 um apart gave no M1.e or M1.f error in its main deck (klayout -b on ihp-sg13g2.drc without the front-end rules, outside the sign-off). The rule script measures with shielding off, and the cases fail as they must.
