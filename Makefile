@@ -50,10 +50,12 @@ signoff: netlists
 	done
 	tclsh scripts/offset_mean.tcl
 
-# from source: the netlists are made again before the tests and the sign-off
+# from source: the netlists and layouts are made again before the tests, the rules and the sign-off
 ci: clean
 	$(MAKE) netlists
 	$(MAKE) test
+	$(MAKE) layout
+	$(MAKE) rules
 	$(MAKE) signoff
 
 clean:

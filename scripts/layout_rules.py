@@ -37,7 +37,8 @@ def latch_up(cell):
     """Farthest distance from any point of an N+ area outside a well to the nearest substrate tie.
 
     As in the kit's deck, an N+ area is Activ that neither pSD nor nSD:block covers, and a
-    substrate tie is Activ under pSD, both outside NWell and PWell:block.
+    substrate tie is Activ under pSD, both outside NWell and PWell:block. The deck passes a whole
+    N+ polygon once any part of it lies near a tie, so every point is measured here instead.
     """
     activ = shapes(cell, ACTIV)
     psd = shapes(cell, PSD)
