@@ -3,13 +3,13 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 LAYOUTS := ota rz_bias
-PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists layout layout-png column test signoff crossings gain-mismatch ci clean
+.PHONY: all setup netlists layout layout-png rules column test signoff crossings gain-mismatch ci clean
 
 all: netlists
 
@@ -34,6 +34,10 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; exit 1; }
 
+# the kit's latch-up and wide-metal rules, measured by the project on every drawn cell
+rules: layout
+	tclsh scripts/layout_rules.tcl $(LAYOUTS:%=build/layout/%.gds)
+
 # pictures of the drawn cells for the documentation, committed
 layout-png: layout
 	@for cell in $(LAYOUTS); do \
@@ -46,7 +50,7 @@ column: netlists
 test: setup
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
@@ -64,10 +68,12 @@ crossings: netlists
 gain-mismatch: netlists
 	signoff sim sweeps/gain_mismatch.toml gain --out build/gain_mismatch -j $(JOBS)
 
-# from source: the netlists are made again before the tests and the sign-off
+# from source: the netlists and layouts are made again before the tests, the rules and the sign-off
 ci: clean
 	$(MAKE) netlists
 	$(MAKE) test
+	$(MAKE) layout
+	$(MAKE) rules
 	$(MAKE) signoff
 
 clean:

@@ -82,3 +82,13 @@ Loop bench can't probe the extracted OTA
 ----------------------------------------
 
 The first full run of the drawn OTA (signoff run signoff/ota.toml -j 2) gave no phase_margin at any corner: "no such device or model name n.xcore.xota.xm6.nsg13_hv_nmos". The extracted netlist numbers its transistors, one per finger (X0 to X62), so the schematic names xm6, xmz and xm7 that hold_loop probes for R_Z·gm6 and the saturation margins no longer exist. reset_loop and noise probe the OTA the same way. This is not mended yet. A copy of hold_loop with each probe summed over the extracted fingers, run outside the sign-off on the same extracted netlist, gave a phase margin of 91.46 to 92.36 deg and R_Z·gm6 of 1.156 to 1.222 over the four corners.
+
+Replica diode's contact strips under the metal1 area rule
+----------------------------------------------------------
+
+The first drawn rz_bias failed M1.d four times in the kit's deck (signoff run signoff/rz_bias.toml --only drc,lvs), at the contact strips of MZR. A 0.3 um finger gives the generator's metal1 strips an area of 0.063 um², under the 0.09 um² minimum. Each strip is extended by 0.25 um of metal1 below the diffusion, and the deck finds no error.
+
+Wide-metal spacing missed between two wide lines
+------------------------------------------------
+
+The first version of the rule script measured the wide-metal spacing as the kit's deck does, with shielding on. The tcltest cases of two 10.5 um Metal1 lines 0.55 um apart, two 10.5 um Metal4 lines 0.55 um apart and two 6 um TopMetal2 lines 4.9 um apart passed (make test). The edges that a wide line shares with its own wide part shield the second wide line from it. The kit's deck misses the same cases: two 0.35 um Metal1 lines 0.21 um apart and two 10.5 um lines 0.55 um apart gave no M1.e or M1.f error in its main deck (klayout -b on ihp-sg13g2.drc without the front-end rules, outside the sign-off). The rule script measures with shielding off, and the cases fail as they must.
