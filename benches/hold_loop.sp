@@ -56,17 +56,9 @@ let op_x_v = op_x
 echo "op_out_v = $&op_out_v"
 echo "op_x_v = $&op_x_v"
 
-* nulling resistance against 1/gm6, which the replica bias holds near k = 1.2
-let rz_gm6 = @n.xcore.xota.xm6.nsg13_hv_nmos[gm] / @n.xcore.xota.xmz.nsg13_hv_nmos[gds]
-echo "rz_gm6 = $&rz_gm6"
-
-* saturation of the output stage
-let m6_margin = @n.xcore.xota.xm6.nsg13_hv_nmos[vds] - @n.xcore.xota.xm6.nsg13_hv_nmos[vdss]
-let m7_margin = @n.xcore.xota.xm7.nsg13_hv_pmos[vds] - @n.xcore.xota.xm7.nsg13_hv_pmos[vdss]
-echo "hold_loop: saturation margins m6 $&m6_margin V, m7 $&m7_margin V"
-let valid = (abs(op_out - op_x) le 10m) * (m6_margin gt 0) * (m7_margin gt 0)
+let valid = abs(op_out - op_x) le 10m
 if valid = 0
-  echo "hold_loop: out too far from x or output stage out of saturation, no loop figures"
+  echo "hold_loop: out too far from x, no loop figures"
   quit
 end
 
@@ -75,6 +67,8 @@ alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 50 1 1g
 let tv = -v(ota_out)/v(out)
+let stage1 = abs(v(xcore.xota.n1)/v(x))
+let stage2 = abs(v(ota_out)/v(xcore.xota.n1))
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 50 1 1g
@@ -96,6 +90,18 @@ meas ac phase_start find tloop_deg at=1
 * a loop that starts away from 0 deg is not negative feedback
 if ugf ge unset or phase_ugf ge unset or abs(phase_start) gt 45
   echo "hold_loop: no crossover or wrong loop sign, no loop figures"
+  quit
+end
+
+* a stage out of saturation has lost its gain at dc, and the whole must keep the 74 dB budget
+let stage1_gain = ac1.stage1[0]
+let stage2_gain = ac1.stage2[0]
+let a0_db = db(stage1_gain*stage2_gain)
+echo "stage1_gain = $&stage1_gain"
+echo "stage2_gain = $&stage2_gain"
+echo "a0_db = $&a0_db"
+if stage1_gain lt 20 or stage2_gain lt 20 or a0_db lt 74
+  echo "hold_loop: an ota stage out of saturation, no loop figures"
   quit
 end
 let pm_deg = 180 + phase_ugf

@@ -46,14 +46,7 @@ if op_out ge unset
   quit
 end
 
-* saturation of the output stage
-let m6_margin = @n.xcore.xota.xm6.nsg13_hv_nmos[vds] - @n.xcore.xota.xm6.nsg13_hv_nmos[vdss]
-let m7_margin = @n.xcore.xota.xm7.nsg13_hv_pmos[vds] - @n.xcore.xota.xm7.nsg13_hv_pmos[vdss]
-echo "reset_loop: out $&op_out V, saturation margins m6 $&m6_margin V, m7 $&m7_margin V"
-if m6_margin le 0 or m7_margin le 0
-  echo "reset_loop: output stage out of saturation, no figures"
-  quit
-end
+echo "reset_loop: out $&op_out V"
 
 * reset gate on-resistance from the channel conductances of its two devices
 let gate_gds = @n.xcore.xcds.xmn.nsg13_hv_nmos[gds] + @n.xcore.xcds.xmp.nsg13_hv_pmos[gds]
@@ -65,6 +58,8 @@ alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 50 1 1g
 let tv = -v(ota_out)/v(out)
+let stage1 = abs(v(xcore.xota.n1)/v(x))
+let stage2 = abs(v(ota_out)/v(xcore.xota.n1))
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 50 1 1g
@@ -86,6 +81,18 @@ meas ac phase_start find tloop_deg at=1
 * a loop that starts away from 0 deg is not negative feedback
 if ugf ge unset or phase_ugf ge unset or abs(phase_start) gt 45
   echo "reset_loop: no crossover or wrong loop sign, no figures"
+  quit
+end
+
+* a stage out of saturation has lost its gain at dc, and the whole must keep the 74 dB budget
+let stage1_gain = ac1.stage1[0]
+let stage2_gain = ac1.stage2[0]
+let a0_db = db(stage1_gain*stage2_gain)
+echo "stage1_gain = $&stage1_gain"
+echo "stage2_gain = $&stage2_gain"
+echo "a0_db = $&a0_db"
+if stage1_gain lt 20 or stage2_gain lt 20 or a0_db lt 74
+  echo "reset_loop: an ota stage out of saturation, no figures"
   quit
 end
 let pm_deg = 180 + phase_ugf
