@@ -61,11 +61,13 @@ signoff: netlists layout
 CROSSING_BENCHES := column gain hold_loop reset_loop startup noise
 JOBS ?= $(shell nproc)
 
-crossings: netlists
+# the replica bench probes schematic devices, and a capacitance-only extraction leaves its dc point as it is
+crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --out build/crossings -j $(JOBS)
-	tclsh scripts/crossings_table.tcl build/crossings/spec/values.csv > build/crossings/table.rst
+	signoff sim sweeps/crossings.toml replica --schematic --out build/crossings_replica -j $(JOBS)
+	tclsh scripts/crossings_table.tcl build/crossings/spec/values.csv build/crossings_replica/spec/values.csv > build/crossings/table.rst
 
-gain-mismatch: netlists
+gain-mismatch: netlists layout
 	signoff sim sweeps/gain_mismatch.toml gain --out build/gain_mismatch -j $(JOBS)
 
 # from source: the netlists and layouts are made again before the tests, the rules and the sign-off

@@ -1,4 +1,4 @@
-# the figures of a sweep's values.csv as one reStructuredText table, a line for each corner and a
+# the figures of a sweep's values.csv files as one reStructuredText table, a line for each corner and a
 # column for each row, for the crossings record in the documentation
 
 source [file join [file dirname [file normalize [info script]]] cli.tcl]
@@ -7,7 +7,8 @@ namespace eval crossings_table {
     variable header {row where value unit netlist}
 }
 
-# returns a dict of rows, corners, netlists and the values of each row at each corner
+# returns a dict of rows, corners and the values of each row at each corner. The netlist column
+# is not read: signoff sim labels a drawn cell's extracted figures as schematic ones.
 proc crossings_table::read_values {path} {
     variable header
     set lines [split [string trim [cli::read_text $path "values file"]] \n]
@@ -17,7 +18,6 @@ proc crossings_table::read_values {path} {
 
     set rows {}
     set corners {}
-    set netlists {}
     set values [dict create]
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
@@ -31,13 +31,27 @@ proc crossings_table::read_values {path} {
         }
         if {$row ni $rows} {lappend rows $row}
         if {$corner ni $corners} {lappend corners $corner}
-        if {$netlist ni $netlists} {lappend netlists $netlist}
         dict lappend values "$row $corner" $value
     }
     if {[llength $rows] == 0} {
         error "no figures in $path"
     }
-    return [dict create rows $rows corners $corners netlists $netlists values $values]
+    return [dict create rows $rows corners $corners values $values]
+}
+
+# the figures of a second file added to those of the first, rows and corners in order of appearance
+proc crossings_table::merge {data more} {
+    foreach key {rows corners} {
+        foreach item [dict get $more $key] {
+            if {$item ni [dict get $data $key]} {
+                dict lappend data $key $item
+            }
+        }
+    }
+    dict for {key found} [dict get $more values] {
+        dict set data values $key [concat [expr {[dict exists $data values $key] ? [dict get $data values $key] : {}}] $found]
+    }
+    return $data
 }
 
 # one value as it is, several (a row swept at one corner) as their range
@@ -74,12 +88,13 @@ proc crossings_table::table {data} {
 }
 
 proc crossings_table::main {argv} {
-    if {[llength $argv] != 1} {
-        error "usage: crossings_table.tcl VALUES_CSV"
+    if {[llength $argv] < 1} {
+        error "usage: crossings_table.tcl VALUES_CSV ..."
     }
     set data [read_values [lindex $argv 0]]
-    puts "Netlists: [join [dict get $data netlists] {, }]."
-    puts ""
+    foreach path [lrange $argv 1 end] {
+        set data [merge $data [read_values $path]]
+    }
     puts [table $data]
 }
 

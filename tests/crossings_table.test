@@ -22,6 +22,14 @@ test crossings-order {the range does not depend on the order of the sweep} -body
         [crossings_table::table [crossings_case values_reversed.csv]]
 } -result 1
 
+test crossings-merge {a second file adds its rows, and a corner it alone has} -body {
+    set data [crossings_table::merge [crossings_case values_good.csv] [crossings_case values_second.csv]]
+    set table [crossings_table::table $data]
+    list [dict get $data rows] [dict get $data corners] \
+        [regexp {\* - ss_cold_bcs\n     - 92.478\n     - 7.5 to 12.25\n     - 1.1685} $table] \
+        [regexp {\* - tt\n     - not run\n     - not run\n     - 1.2095$} $table]
+} -result {{phase_margin startup rz_gm6} {ss_cold_bcs fs_hot_3v6 tt} 1 1}
+
 test crossings-not-run {a row that has no figure at a corner says so} -body {
     crossings_table::cell {}
 } -result {not run}
