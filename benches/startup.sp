@@ -1,10 +1,14 @@
-* armreadout start-up of the constant-gm bias after a supply ramp
+* armreadout start-up of the constant-gm bias, after a supply ramp and from its zero-current state
 .include spice/armreadout.spice
 .include benches/parts/pixel.spice
 .include benches/parts/next_stage.spice
 
 .csparam tend = {ramp + 20u}
 .csparam tmax = {ramp / 500}
+.csparam vdd_level = {vdd}
+.csparam release = 200n
+.csparam zero_end = {200n + 20u}
+.csparam zero_tmax = 4n
 
 * supply ramp through its source impedance
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -27,24 +31,81 @@ xline col vss column_line
 xnext vdd vss out sample held next_stage
 xdut vdd vss col vref reset out armreadout
 
+* bench aid, not part of the column: for the zero start it shorts vbp to vdd, which holds every
+* device of the loop at zero current while the start-up pulls against it, and lets go at release.
+* It stays open through the ramp start. roff only pulls vbp toward the off state.
+vhold hold 0 pwl(0 0 1n 0 2n 0)
+shold vdd xdut.xcore.vbp hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e10
+
+* convergence aid: when cold the held state carries so little current that its nodes float and
+* the operating point fails. 1 Tohm from every node to ground settles them and moves the running
+* reference by under 0.001%.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save @n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids] @n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids]
-tran $&tmax $&tend 0 $&tmax
+let unset = -1
 
-* read the last point, and only when the run reached its end
+* ramp start, read 20 us after the ramp
+tran $&tmax $&tend 0 $&tmax
+let ramp_start_ua = unset
+let ramp_bias_ua = unset
+let time_last = 0
 let last = length(time) - 1
 let time_last = time[last]
 if time_last < tend - tmax
-  echo startup: run stopped at $&time_last s before its end at $&tend s so no figures
+  echo startup: ramp start stopped at $&time_last s before its end at $&tend s
 else
-  let start_ua = abs(@n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids][last]) * 1e6
-  let bias_ua = abs(@n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids][last]) * 1e6
-  echo start_ua = $&start_ua
-  if start_ua < 0.01 * bias_ua
-    echo bias_ua = $&bias_ua
+  let ramp_start_ua = abs(@n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids][last]) * 1e6
+  let ramp_bias_ua = abs(@n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids][last]) * 1e6
+end
+set ramp_start = "$&ramp_start_ua"
+set ramp_bias = "$&ramp_bias_ua"
+
+* zero start: every source at its final level from t = 0, the loop held at zero until release
+alter @vsupply[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
+alter @vrefsource[pwl] = [ 0 0.8 1 0.8 ]
+alter @vresetsource[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
+alter @vsamplesource[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
+alter @vcolumnsource[pwl] = [ 0 1.5 1 1.5 ]
+let release_end = release + 1n
+alter @vhold[pwl] = [ 0 1 $&release 1 $&release_end 0 ]
+tran $&zero_tmax $&zero_end 0 $&zero_tmax
+let zero_start_ua = unset
+let zero_bias_ua = unset
+let kick_ua = unset
+let time_last = 0
+let last = length(time) - 1
+let time_last = time[last]
+if time_last < zero_end - zero_tmax
+  echo startup: zero start stopped at $&time_last s before its end at $&zero_end s
+else
+  let zero_start_ua = abs(@n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids][last]) * 1e6
+  let zero_bias_ua = abs(@n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids][last]) * 1e6
+  let kick_ua = vecmax(abs(@n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids])) * 1e6
+end
+
+* both starts or neither, so that one start cannot pass the row for the other
+let ramp_start_ua = $ramp_start
+let ramp_bias_ua = $ramp_bias
+echo startup: ramp start, then zero start
+if ramp_bias_ua ge 0
+  echo start_ua = $&ramp_start_ua
+end
+if zero_bias_ua ge 0
+  echo start_ua = $&zero_start_ua
+  echo kick_ua = $&kick_ua
+end
+if ramp_bias_ua lt 0 or zero_bias_ua lt 0
+  echo startup: a start did not run to its end so no bias_ua
+else
+  if ramp_start_ua lt 0.01 * ramp_bias_ua and zero_start_ua lt 0.01 * zero_bias_ua
+    echo bias_ua = $&ramp_bias_ua
+    echo bias_ua = $&zero_bias_ua
   else
-    echo startup: start-up branch still carries $&start_ua uA so no bias_ua
+    echo startup: reference $&ramp_bias_ua and $&zero_bias_ua uA with $&ramp_start_ua and $&zero_start_ua uA in the start-up branch, so no bias_ua
   end
 end
 .endc

@@ -16,7 +16,8 @@ T {4 x m1 for k = 4} 550 -20 0 0 0.2 0.2 {}
 T {36u/1u gives 10 uA at tt} 550 110 0 0 0.2 0.2 {}
 T {l=50u, under 0.4 uA running} 1000 -420 0 0 0.2 0.2 {}
 T {copy of m1 beats the pull-up} 1000 -20 0 0 0.2 0.2 {}
-T {1u/1u pulls vbp low at zero current} 1350 -220 0 0 0.2 0.2 {}
+T {0.5u/10u sinks 14 to 35 uA from vbp at zero current:} 1350 -220 0 0 0.2 0.2 {}
+T {enough to start cold, small enough that a hot release does not stall} 1350 -190 0 0 0.2 0.2 {}
 N 20 -470 20 -430 {lab=vdd}
 N 20 -370 20 -300 {lab=vnc}
 N 20 -300 20 -230 {lab=vnc}
@@ -145,8 +146,8 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1250 -200 0 0 {name=Mstart
-l=1u
-w=1u
+l=10u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos

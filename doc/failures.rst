@@ -62,3 +62,13 @@ Shared bench part moved the offset samples
 ------------------------------------------
 
 When the source impedances, the pixel, the column line and the next stage of six decks went into one bench part, the offset bench at tt gave a sigma of 0.454 mV over its 30 samples instead of 0.510 mV (signoff sim, bench offset, before and after). The next stage's devices now expanded before the column's, which changed the order of the mismatch draws, so the column drew other samples. The next stage stays in each deck after the column, and the offset bench gives 0.5097 mV again (signoff sim, bench offset, tt); the other five decks gave the same figures at tt as before.
+
+Start-up kick stalled hot releases
+----------------------------------
+
+Started from the zero-current state with the supply up, the 1u/1u start-up device sank 275 to 459 uA from vbp at tt, and the release at 85 C and 3.6 V stopped with "timestep too small" 6 ns after the loop was let go (signoff sim, bench startup, tt). Mstart is now 0.5u/10u. It sinks 14 to 35 uA while the loop is at zero, every release runs to its end, and the reference still starts at ss and -20 C (signoff sim, bench startup, at each of the four corners).
+
+Held zero state did not converge
+--------------------------------
+
+With vbp held at vdd, the operating point of the zero start failed newton, gmin and source stepping at -20 C, and ngspice fell back to its transient op, which itself stalled in some runs (scratch copies of the startup deck at tt, ss and ff). The nodes of the unbiased OTA and replica carry femtoamperes there and float. The startup bench sets rshunt=1e12, and every operating point now converges directly at all four corners.
