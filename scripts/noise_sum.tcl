@@ -5,13 +5,21 @@ source [file join [file dirname [file normalize [info script]]] cli.tcl]
 namespace eval noise_sum {
     variable boltzmann 1.380649e-23
     variable op_tolerance 0.010
+    variable closure_tolerance 1e-3
     variable devices {m1 m2 m4 m6 m7}
+    variable phases {hold reset}
+    variable blocks {ota rz_bias bias source cds}
+    variable bench_parts {pixel rig next}
     variable parts {
         op_out_v op_x_v
         op_m1_vds_v op_m1_vdsat_v op_m2_vds_v op_m2_vdsat_v op_m4_vds_v op_m4_vdsat_v
         op_m6_vds_v op_m6_vdsat_v op_m7_vds_v op_m7_vdsat_v
-        noise_reset_v noise_hold_out_v
         cs_f cf_f cx_f csample_f
+    }
+    foreach phase $phases {
+        foreach block [concat total $blocks $bench_parts] {
+            lappend parts noise_${phase}_${block}_v
+        }
     }
 }
 
@@ -62,17 +70,41 @@ proc noise_sum::check_op {values} {
     }
 }
 
-# returns the parts and the total in uV, input-referred
+# the blocks of each phase, the ip's and the bench's, must add up in power to the phase's total,
+# so that no device of the run is left out of the deck's lists or listed twice
+proc noise_sum::check_closure {values} {
+    variable phases
+    variable blocks
+    variable bench_parts
+    variable closure_tolerance
+    foreach phase $phases {
+        set total [dict get $values noise_${phase}_total_v]
+        if {$total <= 0} {
+            error "noise_${phase}_total_v must be positive"
+        }
+        set power 0.0
+        foreach block [concat $blocks $bench_parts] {
+            set part [dict get $values noise_${phase}_${block}_v]
+            if {$part < 0} {
+                error "noise_${phase}_${block}_v must not be negative"
+            }
+            set power [expr {$power + $part * $part}]
+        }
+        set ratio [expr {$power / ($total * $total)}]
+        if {abs($ratio - 1.0) > $closure_tolerance} {
+            error [format "the blocks of the %s phase hold %.4f of its total noise power" $phase $ratio]
+        }
+    }
+}
+
+# returns the parts, the blocks and the total in uV, input-referred; the bench's parts are apart
 proc noise_sum::estimate {values temp_c} {
     variable boltzmann
+    variable blocks
+    variable bench_parts
     foreach name {cs_f cf_f cx_f csample_f} {
         if {[dict get $values $name] <= 0} {
             error "$name must be positive"
-        }
-    }
-    foreach name {noise_reset_v noise_hold_out_v} {
-        if {[dict get $values $name] < 0} {
-            error "$name must not be negative"
         }
     }
     if {$temp_c < -273.15} {
@@ -80,14 +112,28 @@ proc noise_sum::estimate {values temp_c} {
     }
     set cs [dict get $values cs_f]
     set gain [expr {$cs / [dict get $values cf_f]}]
+    set reset_scale [expr {($cs + [dict get $values cx_f]) / $cs}]
     set kelvin [expr {$temp_c + 273.15}]
 
-    set reset [expr {[dict get $values noise_reset_v] * ($cs + [dict get $values cx_f]) / $cs}]
-    set hold [expr {[dict get $values noise_hold_out_v] / $gain}]
-    set sample [expr {sqrt($boltzmann * $kelvin / [dict get $values csample_f]) / $gain}]
-    set total [expr {sqrt($reset * $reset + $hold * $hold + $sample * $sample)}]
-    return [dict create noise_reset_uv [expr {$reset * 1e6}] noise_hold_uv [expr {$hold * 1e6}] \
-        noise_sample_uv [expr {$sample * 1e6}] noise_uv [expr {$total * 1e6}]]
+    set result [dict create]
+    set reset_power 0.0
+    set hold_power 0.0
+    foreach block [concat $blocks $bench_parts] {
+        set reset [expr {[dict get $values noise_reset_${block}_v] * $reset_scale}]
+        set hold [expr {[dict get $values noise_hold_${block}_v] / $gain}]
+        set name [expr {$block in $bench_parts ? "noise_bench_${block}_uv" : "noise_${block}_uv"}]
+        dict set result $name [expr {sqrt($reset * $reset + $hold * $hold) * 1e6}]
+        if {$block in $blocks} {
+            set reset_power [expr {$reset_power + $reset * $reset}]
+            set hold_power [expr {$hold_power + $hold * $hold}]
+        }
+    }
+    set sample_power [expr {$boltzmann * $kelvin / [dict get $values csample_f] / ($gain * $gain)}]
+    dict set result noise_reset_uv [expr {sqrt($reset_power) * 1e6}]
+    dict set result noise_hold_uv [expr {sqrt($hold_power) * 1e6}]
+    dict set result noise_sample_uv [expr {sqrt($sample_power) * 1e6}]
+    dict set result noise_uv [expr {sqrt($reset_power + $hold_power + $sample_power) * 1e6}]
+    return $result
 }
 
 proc noise_sum::main {argv} {
@@ -97,9 +143,11 @@ proc noise_sum::main {argv} {
     }
     set values [read_parts $path]
     check_op $values
+    check_closure $values
     set result [estimate $values $::env(SIGNOFF_TEMP)]
     puts "noise estimate from .noise of both phases and kT/C of the output sample, not a periodic noise analysis"
-    foreach name {noise_reset_uv noise_hold_uv noise_sample_uv noise_uv} {
+    puts "the ip's devices only: the bench's pixel, rig resistors and next-stage switch are printed apart and left out"
+    foreach name [lsort [dict keys $result]] {
         puts [format "%s = %.2f" $name [dict get $result $name]]
     }
 }
