@@ -9,7 +9,7 @@ T {column sink} 450 -360 0 0 0.3 0.3 {}
 T {half of mref, 5 uA} 100 -220 0 0 0.2 0.2 {}
 T {1u/4u puts vcas near 1.25 v} 100 -20 0 0 0.2 0.2 {}
 T {wide, saturated down to col 0.9 v} 550 -220 0 0 0.2 0.2 {}
-T {copy of the vbn diode, 10 uA} 550 -20 0 0 0.2 0.2 {}
+T {copy of the 20u/4u vbn diode, 10 uA} 550 -20 0 0 0.2 0.2 {}
 N 20 -270 20 -230 {lab=vdd}
 N 20 -170 20 -100 {lab=vcas}
 N 20 -100 20 -30 {lab=vcas}
@@ -59,9 +59,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 0 0 0 {name=Msink
-l=1u
-w=5u
-ng=1
+l=4u
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -9,13 +9,13 @@ T {start-up} 900 -560 0 0 0.3 0.3 {}
 T {the pull-up gate sits on vnc rather than vss to cut its current once the loop runs} 900 -520 0 0 0.2 0.2 {}
 T {copy of mref} 100 -420 0 0 0.2 0.2 {}
 T {20u keeps vnc low for m3} 100 -220 0 0 0.2 0.2 {}
-T {5u/1u vbn diode, 10 uA} 100 -20 0 0 0.2 0.2 {}
+T {20u/4u vbn diode, 10 uA, large to cut the flicker noise that the column sink copies} 100 -20 0 0 0.2 0.2 {}
 T {10u/1u vbp diode, 10 uA} 550 -420 0 0 0.2 0.2 {}
 T {as m1c, so m2 vds tracks m1} 550 -220 0 0 0.2 0.2 {}
 T {4 x m1 for k = 4} 550 -20 0 0 0.2 0.2 {}
-T {36u/1u gives 10 uA at tt} 550 110 0 0 0.2 0.2 {}
+T {38u/1u gives 10 uA at tt} 550 110 0 0 0.2 0.2 {}
 T {l=50u, under 0.4 uA running} 1000 -420 0 0 0.2 0.2 {}
-T {copy of m1 beats the pull-up} 1000 -20 0 0 0.2 0.2 {}
+T {w/l of m1, beats the pull-up} 1000 -20 0 0 0.2 0.2 {}
 T {0.5u/10u sinks 14 to 35 uA from vbp at zero current:} 1350 -220 0 0 0.2 0.2 {}
 T {enough to start cold, small enough that a hot release does not stall} 1350 -190 0 0 0.2 0.2 {}
 N 20 -470 20 -430 {lab=vdd}
@@ -68,9 +68,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1
-l=1u
-w=5u
-ng=1
+l=4u
+w=20u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -102,16 +102,16 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 0 0 0 {name=M2
-l=1u
-w=20u
-ng=4
+l=4u
+w=80u
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 470 130 0 0 {name=Rs
 w=1e-6
-l=36e-6
+l=38e-6
 model=rppd
 body=vss
 spiceprefix=X
