@@ -72,3 +72,18 @@ Held zero state did not converge
 --------------------------------
 
 With vbp held at vdd, the operating point of the zero start failed newton, gmin and source stepping at -20 C, and ngspice fell back to its transient op, which itself stalled in some runs (scratch copies of the startup deck at tt, ss and ff). The nodes of the unbiased OTA and replica carry femtoamperes there and float. The startup bench sets rshunt=1e12, and every operating point now converges directly at all four corners.
+
+Noise estimate counted the bench
+--------------------------------
+
+The first noise estimate read 227.73 uV at ss_hot (signoff sim, bench noise). It took the whole output noise of both phases, so the bench's pixel follower, its floating-diffusion resistor, the rig resistors and the next stage's switch were counted as the IP's, and the switch was counted a second time as kT/C of the 1 pF sample. Its scale factors used typed capacitances. The bench now integrates every device's spectrum and prints the sum by block, the bench's parts apart, with the capacitances of the run. The same circuit then read 209.83 uV, of which gm_bias gave 164.88 uV and the OTA 113.88 uV (signoff sim, bench noise, ss_hot).
+
+Bias flicker noise reached the column
+-------------------------------------
+
+Per-device spectra of the noise bench (a scratch copy at ss_hot) showed that 40 of the 44 uV that the 5u/1u vbn diode M1 gave in the reset phase was flicker noise, which the column sink copies into the column below 100 kHz. M1, M2 and the sink are now four times as long at the same W/L, and Rs went to 38 um to keep 10 uA at tt. The estimate fell to 176.60, 173.98 and 181.51 uV at tt, ss_hot and ff_cold, and to 189.69 uV at ss with bcs passives and 85 C (signoff sim, bench noise, the last from a scratch configuration with that corner).
+
+A vbn filter slowed the column settling
+---------------------------------------
+
+A 200 kohm rppd and a 20u/40u NMOS gate capacitor between vbn and the sink in column_source cut the estimate to 155.24 uV at ss_hot, but the settling grew from 0.725 to 0.867 us at ss_hot and from 0.582 to 0.700 us at tt (signoff sim, bench column). The output step couples through M7 into vbp, the bias loop moves vbn by 1.7 mV for about 0.5 us, and the filter hands that dip to the sink late, so the sink current was still 0.3% low 0.6 us after the transfer edge. A 50 or 25 kohm filter gave 0.843 and 0.807 us, and a 6 pF bypass on vbp with the 200 kohm filter 0.833 us (scratch copies of the column deck at ss_hot). The filter was taken out.
