@@ -92,3 +92,28 @@ Wide-metal spacing missed between two wide lines
 ------------------------------------------------
 
 The first version of the rule script measured the wide-metal spacing as the kit's deck does, with shielding on. The tcltest cases of two 10.5 um Metal1 lines 0.55 um apart, two 10.5 um Metal4 lines 0.55 um apart and two 6 um TopMetal2 lines 4.9 um apart passed (make test). The edges that a wide line shares with its own wide part shield the second wide line from it. The kit's deck misses the same cases: two 0.35 um Metal1 lines 0.21 um apart and two 10.5 um lines 0.55 um apart gave no M1.e or M1.f error in its main deck (klayout -b on ihp-sg13g2.drc without the front-end rules, outside the sign-off). The rule script measures with shielding off, and the cases fail as they must.
+
+Start-up kick stalled hot releases
+----------------------------------
+
+Started from the zero-current state with the supply up, the 1u/1u start-up device sank 275 to 459 uA from vbp at tt, and the release at 85 C and 3.6 V stopped with "timestep too small" 6 ns after the loop was let go (signoff sim, bench startup, tt). Mstart is now 0.5u/10u. It sinks 14 to 35 uA while the loop is at zero, every release runs to its end, and the reference still starts at ss and -20 C (signoff sim, bench startup, at each of the four corners).
+
+Held zero state did not converge
+--------------------------------
+
+With vbp held at vdd, the operating point of the zero start failed newton, gmin and source stepping at -20 C, and ngspice fell back to its transient op, which itself stalled in some runs (scratch copies of the startup deck at tt, ss and ff). The nodes of the unbiased OTA and replica carry femtoamperes there and float. The startup bench sets rshunt=1e12, and every operating point now converges directly at all four corners.
+
+Noise estimate counted the bench
+--------------------------------
+
+The first noise estimate read 227.73 uV at ss_hot (signoff sim, bench noise). It took the whole output noise of both phases, so the bench's pixel follower, its floating-diffusion resistor, the rig resistors and the next stage's switch were counted as the IP's, and the switch was counted a second time as kT/C of the 1 pF sample. Its scale factors used typed capacitances. The bench now integrates every device's spectrum and prints the sum by block, the bench's parts apart, with the capacitances of the run. The same circuit then read 209.83 uV, of which gm_bias gave 164.88 uV and the OTA 113.88 uV (signoff sim, bench noise, ss_hot).
+
+Bias flicker noise reached the column
+-------------------------------------
+
+Per-device spectra of the noise bench (a scratch copy at ss_hot) showed that 40 of the 44 uV that the 5u/1u vbn diode M1 gave in the reset phase was flicker noise, which the column sink copies into the column below 100 kHz. M1, M2 and the sink are now four times as long at the same W/L, and Rs went to 38 um to keep 10 uA at tt. The estimate fell to 176.60, 173.98 and 181.51 uV at tt, ss_hot and ff_cold, and to 189.69 uV at ss with bcs passives and 85 C (signoff sim, bench noise, the last from a scratch configuration with that corner).
+
+A vbn filter slowed the column settling
+---------------------------------------
+
+A 200 kohm rppd and a 20u/40u NMOS gate capacitor between vbn and the sink in column_source cut the estimate to 155.24 uV at ss_hot, but the settling grew from 0.725 to 0.867 us at ss_hot and from 0.582 to 0.700 us at tt (signoff sim, bench column). The output step couples through M7 into vbp, the bias loop moves vbn by 1.7 mV for about 0.5 us, and the filter hands that dip to the sink late, so the sink current was still 0.3% low 0.6 us after the transfer edge. A 50 or 25 kohm filter gave 0.843 and 0.807 us, and a 6 pF bypass on vbp with the 200 kohm filter 0.833 us (scratch copies of the column deck at ss_hot). The filter was taken out.
