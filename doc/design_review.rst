@@ -66,7 +66,47 @@ The plan of armreadout was reviewed before any circuit was designed, by reading 
      - The bias range over the corners and their crossings was 6 to 18 uA, not 8 to 14 uA. The noise sum left out the (Cs + Cx)/Cs factor, the 85 C kT/C of the output sample and the column source.
      - minor
      - Budgets corrected, with the column source in the hold-phase .noise.
-     - startup and noise rows. The crossings outside CI were run only in part, on the first OTA sizing (column at ff, 85 C, 3.0 V; passives swapped at ss_hot and ff_cold; both loops at three crossings), and must be run again on the current cells before the corners close
+     - startup and noise rows; ``make crossings``, recorded in Crossings and mismatch
+
+Review of the first transistor cut
+----------------------------------
+
+The first landing of the whole column in transistors was reviewed once more, by a pass that read the netlists and decks and ran its own copies of them. Its findings and their fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Zero current is a stable state of gm_bias, yet the startup row could not fail on a missing start-up, because the supply ramp alone started the loop. With the loop held at zero, the 1u/1u start-up device sank 250 to 370 uA, and three hot releases stopped with "timestep too small".
+     - serious
+     - The startup testbench also starts the loop from its zero-current state with the supply up (a labelled bench switch holds vbp at vdd and lets go at 200 ns) and prints bias_ua for both starts, or for neither. Mstart is 0.5u/10u, which limits the kick to 13.8 to 34.4 uA, and every hot release runs to its end.
+     - startup row at every corner and its eight extremes of supply, temperature and ramp; the planted faults startup_never_releases and startup_never_engages must fail it
+   * - R13
+     - The noise figure counted the testbench's pixel follower, its floating-diffusion resistor, the rig resistors and the next stage's switch as the IP's, counted that switch twice, and scaled by typed nominal capacitances. Bias noise reached the column sink through vbn and made the largest part.
+     - serious
+     - The estimate adds the IP's blocks only (OTA, rz_bias, gm_bias, column source, CDS switches), prints each block and the testbench parts apart, counts kT/C of the 1 pF sample once, and takes the capacitances from the run. The vbn devices of gm_bias and the column sink are 4 um long, which cuts their flicker noise. A filter on vbn was tried and dropped, because the output step kicks vbp and the filter handed that dip to the sink late, which slowed the settling.
+     - noise row at every corner, with its breakdown by block in run.log; tcltest cases of scripts/noise_sum.tcl; ``make crossings``
+   * - R14
+     - The last noise and settling margins were thin at a crossing that the locked corners do not hold (slow MOS with best-case passives at 85 C), and the drawn core adds wiring.
+     - major
+     - Each block's shortest testbench runs once at the crossings of the specification's ranges, on the extracted OTA and rz_bias. A crossing that misses a row is listed in signoff/pending for a locked corner.
+     - ``make crossings``, recorded in Crossings and mismatch with the commit that made it
+   * - R15
+     - The claim that a fixed gate would let R_Z·gm6 spread from 0.94 to 1.54 came from runs that are not committed.
+     - major
+     - A testbench with the nulling device's gate on a fixed divider of kit resistors beside the replica-biased column, over the corners and crossings.
+     - not built yet, listed in signoff/pending (replica_against_fixed_gate); R_Z·gm6 of the replica alone is printed by ``make crossings``
+   * - R16
+     - read_error_mv is quantized to about 1 uV by the seven digits that ngspice's measures keep.
+     - minor
+     - None for the rows. A comparison at the 0.1 mV level must work at 0.01 mV or coarser.
+     - none
 
 Runs in one CI run
 ------------------
@@ -92,9 +132,13 @@ Runs in one CI run
      -
    * - startup
      - 32
-     - ramp + 20 us, step at most ramp/500
-     - startup_never_releases, 32 runs
+     - ramp + 20 us with a step of at most ramp/500, then 20.2 us from the zero-current state
+     - startup_never_releases and startup_never_engages, 32 runs each
    * - offset
      - 30
      - 3 us
      -
+   * - hold_loop on the drawn OTA and on the drawn rz_bias, each in its own configuration with DRC, LVS and extraction
+     - 8
+     - operating point and .ac
+     - rz_bias_tie_row_left_out, one layout and one run of make rules

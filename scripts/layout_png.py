@@ -1,5 +1,5 @@
 # picture of a drawn cell for the documentation: python3 layout_png.py CELL.gds OUT.png
-# the kit's layer colours, every layer shown, 800 pixels wide
+# the kit's layer colours, every layer shown, 800 pixels on the longer side
 import os
 import sys
 
@@ -28,8 +28,10 @@ def main(argv):
     box = view.active_cellview().cell.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         sys.exit(f"{gds} draws nothing")
-    width = 800
-    height = max(100, int(width * box.height() / box.width()))
+    longer = 800
+    scale = longer / max(box.width(), box.height())
+    width = max(100, int(box.width() * scale))
+    height = max(100, int(box.height() * scale))
     view.resize(width, height)
     view.zoom_fit()
     view.save_image(png, width, height)

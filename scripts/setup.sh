@@ -17,10 +17,12 @@ if [ -n "$missing" ]; then
     DEBIAN_FRONTEND=noninteractive $sudo apt-get install -y -q $missing
 fi
 
-# the simulator, the netlister and the sign-off come with the machine, not from debian
-for tool in ngspice xschem signoff; do
+# the simulator, the netlister, the layout tools and the sign-off come with the machine, not from debian
+for tool in ngspice xschem magic signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool not found on PATH" >&2; exit 1; }
 done
+python="${PYTHON_EXE:-/opt/eda/bin/python3}"
+"$python" -c "import klayout.db, klayout.lay" 2>/dev/null || { echo "setup: $python has no klayout module" >&2; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
 
 # xschem exits without a netlist when HOME has no .xschem folder
