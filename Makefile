@@ -44,7 +44,7 @@ layout-png: layout
 	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
-column: netlists
+column: netlists layout
 	signoff sim signoff/armreadout.toml column --corner tt
 
 test: setup
