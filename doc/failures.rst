@@ -81,7 +81,9 @@ With the gate contacts on top only, the kit's DRC deck gave 22 pSD.j and 22 pSD.
 Loop bench can't probe the extracted OTA
 ----------------------------------------
 
-The first full run of the drawn OTA (signoff run signoff/ota.toml -j 2) gave no phase_margin at any corner: "no such device or model name n.xcore.xota.xm6.nsg13_hv_nmos". The extracted netlist numbers its transistors, one per finger (X0 to X62), so the schematic names xm6, xmz and xm7 that hold_loop probes for R_Z·gm6 and the saturation margins no longer exist. reset_loop and noise probe the OTA the same way. This is not mended yet. A copy of hold_loop with each probe summed over the extracted fingers, run outside the sign-off on the same extracted netlist, gave a phase margin of 91.46 to 92.36 deg and R_Z·gm6 of 1.156 to 1.222 over the four corners.
+The first full run of the drawn OTA (signoff run signoff/ota.toml -j 2) gave no phase_margin at any corner: "no such device or model name n.xcore.xota.xm6.nsg13_hv_nmos". The extracted netlist numbers its transistors, one per finger (X0 to X62), so the schematic names xm6, xmz and xm7 that hold_loop probes for R_Z·gm6 and the saturation margins no longer exist. reset_loop and noise probe the OTA the same way. A copy of hold_loop with each probe summed over the extracted fingers, run outside the sign-off on the same extracted netlist, gave a phase margin of 91.46 to 92.36 deg and R_Z·gm6 of 1.156 to 1.222 over the four corners, the schematic's figures.
+
+The loop benches now judge the operating point by node voltages alone. They measure the gain of each OTA stage from their own AC run (n1 against x, and out against n1) and give no figure unless each stage has a gain of at least 20 and the two together at least 74 dB. At tt the stages read 227 and 81. With vref moved to 0.25 V in a copy of hold_loop, which puts M6 in triode, they read 6.0 and 1.6 and no figure was printed (signoff sim, bench hold_loop, tt). R_Z·gm6 moved to the replica testbench, which probes the schematic devices and runs in ``make crossings`` with the schematic netlists. A capacitance-only extraction leaves the operating point as it is.
 
 Replica diode's contact strips under the metal1 area rule
 ----------------------------------------------------------
