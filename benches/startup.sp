@@ -48,8 +48,12 @@ set num_threads=1
 save @n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids] @n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids]
 let unset = -1
 
-* ramp start, read 20 us after the ramp
+* ramp start, read 20 us after the ramp. The loop's regeneration during a slow ramp stalled the
+* extracted column with "timestep too small" (ff, 3.6 V, -20 C, wcs passives), so this run keeps
+* charge 100 times tighter than the default. The zero start keeps the default.
+option chgtol=1e-16
 tran $&tmax $&tend 0 $&tmax
+option chgtol=1e-14
 let ramp_start_ua = unset
 let ramp_bias_ua = unset
 let time_last = 0
@@ -64,7 +68,9 @@ end
 set ramp_start = "$&ramp_start_ua"
 set ramp_bias = "$&ramp_bias_ua"
 
-* zero start: every source at its final level from t = 0, the loop held at zero until release
+* zero start: every source at its final level from t = 0, the loop held at zero until release.
+* Every node starts at 0 V (uic), because the held state's operating point does not converge
+* with the drawn cells extracted (tt, 3.0 V, 85 C), and the aid keeps vbp on vdd from the start.
 alter @vsupply[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
 alter @vrefsource[pwl] = [ 0 0.8 1 0.8 ]
 alter @vresetsource[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
@@ -72,7 +78,7 @@ alter @vsamplesource[pwl] = [ 0 $&vdd_level 1 $&vdd_level ]
 alter @vcolumnsource[pwl] = [ 0 1.5 1 1.5 ]
 let release_end = release + 1n
 alter @vhold[pwl] = [ 0 1 $&release 1 $&release_end 0 ]
-tran $&zero_tmax $&zero_end 0 $&zero_tmax
+tran $&zero_tmax $&zero_end 0 $&zero_tmax uic
 let zero_start_ua = unset
 let zero_bias_ua = unset
 let kick_ua = unset

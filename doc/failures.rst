@@ -119,3 +119,8 @@ A vbn filter slowed the column settling
 ---------------------------------------
 
 A 200 kohm rppd and a 20u/40u NMOS gate capacitor between vbn and the sink in column_source cut the estimate to 155.24 uV at ss_hot, but the settling grew from 0.725 to 0.867 us at ss_hot and from 0.582 to 0.700 us at tt (signoff sim, bench column). The output step couples through M7 into vbp, the bias loop moves vbn by 1.7 mV for about 0.5 us, and the filter hands that dip to the sink late, so the sink current was still 0.3% low 0.6 us after the transfer edge. A 50 or 25 kohm filter gave 0.843 and 0.807 us, and a 6 pF bypass on vbp with the 200 kohm filter 0.833 us (scratch copies of the column deck at ss_hot). The filter was taken out.
+
+Start-up bench stalled on the extracted cells
+---------------------------------------------
+
+With the OTA and rz_bias extracted, two start-up runs failed that passed on the schematics (signoff sim, bench startup, at the corners and at the crossings). The 1 ms ramp at ff, 3.6 V, -20 C with wcs passives stopped with "timestep too small" at 0.285 ms, where the supply stood at 1.02 V and vbp fell from 0.92 to 0.59 V as the loop regenerated. The zero start at tt, 3.0 V, 85 C found no operating point of the held state, because gmin and source stepping and the transient operating point all failed. The ramp run now keeps charge to 1e-16 C (chgtol), 100 times tighter than the default, and the zero start begins from 0 V on every node (uic) with the aid already holding vbp on vdd. Every corner and crossing then gave its figures, with 7.75 to 13.9 uA of reference and a kick of 9.4 to 28.0 uA.
