@@ -6,20 +6,24 @@ namespace eval noise_sum {
     variable boltzmann 1.380649e-23
     variable op_tolerance 0.010
     variable closure_tolerance 1e-3
-    variable devices {m1 m2 m4 m6 m7}
+    variable stage_gain_min 20.0
+    variable a0_min_db 74.0
     variable phases {hold reset}
     variable blocks {ota rz_bias bias source cds}
     variable bench_parts {pixel rig next}
-    variable parts {
-        op_out_v op_x_v
-        op_m1_vds_v op_m1_vdsat_v op_m2_vds_v op_m2_vdsat_v op_m4_vds_v op_m4_vdsat_v
-        op_m6_vds_v op_m6_vdsat_v op_m7_vds_v op_m7_vdsat_v
-        cs_f cf_f cx_f csample_f
-    }
-    foreach phase $phases {
-        foreach block [concat total $blocks $bench_parts] {
-            lappend parts noise_${phase}_${block}_v
-        }
+    variable plot_name "Noise Spectral Density Curves"
+    variable parts {op_out_v op_x_v stage1_gain stage2_gain a0_db cs_f cf_f cx_f csample_f}
+
+    # instance path of each block, the first match wins
+    variable paths {
+        xcore.xota. ota
+        xcore.xreplica. rz_bias
+        xcore.xbias. bias
+        xcore.xsource. source
+        xcore.xcds. cds
+        xrig.xpixel. pixel
+        xrig. rig
+        xnext. next
     }
 }
 
@@ -51,27 +55,206 @@ proc noise_sum::read_parts {path} {
     return $values
 }
 
-# the hold-phase operating point must be the one the circuit reaches: out at x, the input pair,
-# the mirror output and the second stage saturated
+# the hold-phase operating point must be the one the circuit reaches: out at x, and both ota stages
+# with the gain that saturated devices give
 proc noise_sum::check_op {values} {
     variable op_tolerance
-    variable devices
+    variable stage_gain_min
+    variable a0_min_db
     set out [dict get $values op_out_v]
     set x [dict get $values op_x_v]
     if {abs($out - $x) > $op_tolerance} {
         error [format "out (%.4f V) lies more than %.0f mV from x (%.4f V)" $out [expr {$op_tolerance * 1e3}] $x]
     }
-    foreach device $devices {
-        set vds [expr {abs([dict get $values op_${device}_vds_v])}]
-        set vdsat [expr {abs([dict get $values op_${device}_vdsat_v])}]
-        if {$vds <= $vdsat} {
-            error [format "%s is out of saturation (vds %.3f V, vdsat %.3f V)" $device $vds $vdsat]
+    foreach stage {stage1 stage2} {
+        set gain [dict get $values ${stage}_gain]
+        if {!($gain >= $stage_gain_min)} {
+            error [format "the ota's %s gain of %.2f is below %.0f" $stage $gain $stage_gain_min]
         }
+    }
+    set a0 [dict get $values a0_db]
+    if {!($a0 >= $a0_min_db)} {
+        error [format "the ota's open-loop gain of %.2f dB is below %.0f dB" $a0 $a0_min_db]
     }
 }
 
+# an ascii raw file of ngspice's noise spectra. Returns the integral over frequency of the total
+# output noise density squared, and of each device's, by name. A vector named after a device and
+# a suffix (nsg13_hv_nmos_flicker, nr1_body thermal noise) is a part of that device and is skipped.
+proc noise_sum::read_spectra {path} {
+    variable plot_name
+    set text [cli::read_text $path "spectrum file"]
+
+    set lines [split $text \n]
+    set header [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        if {$line eq "Variables:"} break
+        if {[regexp {^([A-Za-z. ]+):\s*(.*?)\s*$} $line -> key value]} {
+            dict set header $key $value
+        }
+    }
+    foreach key {Plotname Flags {No. Variables} {No. Points}} {
+        if {![dict exists $header $key]} {
+            error "garbled spectrum file $path: no $key"
+        }
+    }
+    if {[dict get $header Plotname] ne $plot_name} {
+        error "garbled spectrum file $path: plot [dict get $header Plotname], not the noise spectra"
+    }
+    if {[dict get $header Flags] ne "real"} {
+        error "garbled spectrum file $path: flags [dict get $header Flags]"
+    }
+    set count [dict get $header {No. Variables}]
+    set points [dict get $header {No. Points}]
+    if {![string is integer -strict $count] || ![string is integer -strict $points] || $count < 2 || $points < 2} {
+        error "garbled spectrum file $path: $count variables, $points points"
+    }
+
+    # variables
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        set fields [split [lindex $lines $row] \t]
+        incr row
+        if {[llength $fields] != 4 || [lindex $fields 1] ne $index} {
+            error "garbled spectrum file $path: variable $index"
+        }
+        lappend names [lindex $fields 2]
+    }
+    if {[lindex $lines $row] ne "Values:" || [lindex $names 0] ne "frequency"} {
+        error "garbled spectrum file $path: no frequency and values"
+    }
+    incr row
+
+    # the device totals, each once
+    set known [dict create]
+    foreach name $names {
+        dict set known $name 1
+    }
+    set columns [dict create]
+    set total_column -1
+    for {set index 1} {$index < $count} {incr index} {
+        set name [lindex $names $index]
+        if {$name eq "onoise_spectrum"} {
+            set total_column $index
+            continue
+        }
+        if {![string match onoise_* $name]} continue
+        set part 0
+        foreach position [lsearch -all [split $name ""] _] {
+            set head [string range $name 0 [expr {$position - 1}]]
+            if {$head ne "onoise" && [dict exists $known $head]} {
+                set part 1
+                break
+            }
+        }
+        if {$part} continue
+        set device [string range $name 7 end]
+        if {[dict exists $columns $device]} {
+            error "device $device written twice in $path"
+        }
+        dict set columns $device $index
+    }
+    if {$total_column < 0} {
+        error "garbled spectrum file $path: no onoise_spectrum"
+    }
+
+    # values, each point its index and one number a variable
+    set numbers [regexp -all -inline {\S+} [join [lrange $lines $row end] " "]]
+    if {[llength $numbers] != $points * ($count + 1)} {
+        error "garbled spectrum file $path: [llength $numbers] numbers for $points points of $count variables"
+    }
+    foreach number $numbers {
+        if {![regexp $cli::number $number]} {
+            error "garbled spectrum file $path: unparsed value $number"
+        }
+    }
+    set frequencies {}
+    for {set point 0} {$point < $points} {incr point} {
+        set base [expr {$point * ($count + 1)}]
+        if {[lindex $numbers $base] != $point} {
+            error "garbled spectrum file $path: point $point out of order"
+        }
+        set frequency [lindex $numbers [expr {$base + 1}]]
+        if {$point > 0 && $frequency <= [lindex $frequencies end]} {
+            error "garbled spectrum file $path: frequencies not rising at point $point"
+        }
+        lappend frequencies $frequency
+    }
+
+    # trapezoid over the points, of each density squared
+    set powers [dict create]
+    dict set columns "" $total_column
+    dict for {device column} $columns {
+        set power 0.0
+        set previous [lindex $numbers [expr {1 + $column}]]
+        for {set point 1} {$point < $points} {incr point} {
+            set density [lindex $numbers [expr {$point * ($count + 1) + 1 + $column}]]
+            set step [expr {[lindex $frequencies $point] - [lindex $frequencies $point-1]}]
+            set power [expr {$power + ($previous * $previous + $density * $density) / 2.0 * $step}]
+            set previous $density
+        }
+        dict set powers $device $power
+    }
+    set total [dict get $powers ""]
+    dict unset powers ""
+    return [dict create total $total devices $powers]
+}
+
+# each device's power summed into the block that its instance path names; a device of no block,
+# or a block with no device, fails
+proc noise_sum::group {devices path} {
+    variable paths
+    variable blocks
+    variable bench_parts
+    set powers [dict create]
+    dict for {device power} $devices {
+        set instance [string tolower [string range $device [expr {[string first . $device] + 1}] end]]
+        set found ""
+        if {[string first . $device] > 0} {
+            foreach {prefix block} $paths {
+                if {[string match $prefix* $instance]} {
+                    set found $block
+                    break
+                }
+            }
+        }
+        if {$found eq ""} {
+            error "device $device of $path belongs to no block"
+        }
+        if {![dict exists $powers $found]} {
+            dict set powers $found 0.0
+        }
+        dict set powers $found [expr {[dict get $powers $found] + $power}]
+    }
+    foreach block [concat $blocks $bench_parts] {
+        if {![dict exists $powers $block]} {
+            error "no device of the $block block in $path"
+        }
+    }
+    return $powers
+}
+
+# the parts of the log, with each phase's total and blocks from its spectrum file beside it, in V rms
+proc noise_sum::measure {path} {
+    variable phases
+    set values [read_parts $path]
+    check_op $values
+    foreach phase $phases {
+        set spectra_path [file join [file dirname $path] noise_$phase.raw]
+        set spectra [read_spectra $spectra_path]
+        dict set values noise_${phase}_total_v [expr {sqrt([dict get $spectra total])}]
+        dict for {block power} [group [dict get $spectra devices] $spectra_path] {
+            dict set values noise_${phase}_${block}_v [expr {sqrt($power)}]
+        }
+    }
+    check_closure $values
+    return $values
+}
+
 # the blocks of each phase, the ip's and the bench's, must add up in power to the phase's total,
-# so that no device of the run is left out of the deck's lists or listed twice
+# so that no device of the run is left out or counted twice
 proc noise_sum::check_closure {values} {
     variable phases
     variable blocks
@@ -137,16 +320,23 @@ proc noise_sum::estimate {values temp_c} {
 }
 
 proc noise_sum::main {argv} {
+    variable phases
+    variable blocks
+    variable bench_parts
     set path [cli::input_path $argv run.log]
     if {![info exists ::env(SIGNOFF_TEMP)]} {
         error "SIGNOFF_TEMP is not set"
     }
-    set values [read_parts $path]
-    check_op $values
-    check_closure $values
+    set values [measure $path]
     set result [estimate $values $::env(SIGNOFF_TEMP)]
     puts "noise estimate from .noise of both phases and kT/C of the output sample, not a periodic noise analysis"
     puts "the ip's devices only: the bench's pixel, rig resistors and next-stage switch are printed apart and left out"
+    foreach phase $phases {
+        foreach block [concat total $blocks $bench_parts] {
+            set name noise_${phase}_${block}_v
+            puts [format "%s = %.5g" $name [dict get $values $name]]
+        }
+    }
     foreach name [lsort [dict keys $result]] {
         puts [format "%s = %.2f" $name [dict get $result $name]]
     }
