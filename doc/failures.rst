@@ -117,3 +117,10 @@ A vbn filter slowed the column settling
 ---------------------------------------
 
 A 200 kohm rppd and a 20u/40u NMOS gate capacitor between vbn and the sink in column_source cut the estimate to 155.24 uV at ss_hot, but the settling grew from 0.725 to 0.867 us at ss_hot and from 0.582 to 0.700 us at tt (signoff sim, bench column). The output step couples through M7 into vbp, the bias loop moves vbn by 1.7 mV for about 0.5 us, and the filter hands that dip to the sink late, so the sink current was still 0.3% low 0.6 us after the transfer edge. A 50 or 25 kohm filter gave 0.843 and 0.807 us, and a 6 pF bypass on vbp with the 200 kohm filter 0.833 us (scratch copies of the column deck at ss_hot). The filter was taken out.
+
+Noise bench can't probe the extracted OTA
+-----------------------------------------
+
+With ota and rz_bias simulated from their extraction, the noise bench gave no figure (signoff sim signoff/armreadout.toml noise --corner tt): "no such device or model name n.xcore.xota.xm1.nsg13_hv_pmos". The deck named OTA and rz_bias devices in its saturation checks, in Cx (the cgg of M1) and in its hand-kept lists of each block's devices, and the extracted netlist numbers its transistors one per finger. The bench now writes the per-device spectra of both phases to noise_hold.raw and noise_reset.raw, and the estimate integrates each device and sums it into the block that its instance path names. The operating point is judged by the OTA's stage gains from an AC run at 1 Hz (each at least 20, 74 dB in all), and Cx is the capacitance that x drives besides the Cs and Cf units and the aid, from an AC run at 20 MHz. The estimate then read 173.24, 171.00, 171.00 and 177.61 uV at tt, ss_hot, ss_cold and ff_cold, and 163.59 to 185.61 uV over the crossings (signoff sim sweeps/crossings.toml noise), with the drawn OTA and rz_bias extracted.
+
+On the schematic, Cx read 63.68 fF at tt and 64.83 fF at ff_cold, where the cgg sum had given 82.65 and 84.62 fF (signoff sim signoff/armreadout.toml noise --schematic, each deck at both corners). The sum counted M1's gate-source capacitance (56 fF of its 72 fF at tt) whole, but the tail follows x at about half its swing, so much of it does not load x. A scratch copy with 10 fF and 100 fF added on x read exactly that much more. The lower Cx moved the estimate from 176.48 to 174.18 uV at tt on the schematic.
