@@ -81,6 +81,8 @@ echo "cx_f = $&cx"
 * one summary point per frequency, so that the first plot of each analysis holds every device's
 * spectrum. Integrated from 1 kHz, far below the 333 kHz row rate that the double sampling works at.
 noise v(out) vfd dec 20 1k 10g 1
+
+* the spectra are the plot before the integrated totals that .noise leaves current
 set filetype=ascii
 setplot previous
 write noise_hold.raw
