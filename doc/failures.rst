@@ -124,3 +124,10 @@ Start-up bench stalled on the extracted cells
 ---------------------------------------------
 
 With the OTA and rz_bias extracted, two start-up runs failed that passed on the schematics (signoff sim, bench startup, at the corners and at the crossings). The 1 ms ramp at ff, 3.6 V, -20 C with wcs passives stopped with "timestep too small" at 0.285 ms, where the supply stood at 1.02 V and vbp fell from 0.92 to 0.59 V as the loop regenerated. The zero start at tt, 3.0 V, 85 C found no operating point of the held state, because gmin and source stepping and the transient operating point all failed. The ramp run now keeps charge to 1e-16 C (chgtol), 100 times tighter than the default, and the zero start begins from 0 V on every node (uic) with the aid already holding vbp on vdd. Every corner and crossing then gave its figures, with 7.75 to 13.9 uA of reference and a kick of 9.4 to 28.0 uA.
+
+Noise bench can't probe the extracted OTA
+-----------------------------------------
+
+With ota and rz_bias simulated from their extraction, the noise bench gave no figure (signoff sim signoff/armreadout.toml noise --corner tt): "no such device or model name n.xcore.xota.xm1.nsg13_hv_pmos". The deck named OTA and rz_bias devices in its saturation checks, in Cx (the cgg of M1) and in its hand-kept lists of each block's devices, and the extracted netlist numbers its transistors one per finger. The bench now writes the per-device spectra of both phases to noise_hold.raw and noise_reset.raw, and the estimate integrates each device and sums it into the block that its instance path names. The operating point is judged by the OTA's stage gains from an AC run at 1 Hz (each at least 20, 74 dB in all), and Cx is the capacitance that x drives besides the Cs and Cf units and the aid, from an AC run at 20 MHz. The estimate then read 173.24, 171.00, 171.00 and 177.61 uV at tt, ss_hot, ss_cold and ff_cold, and 163.59 to 185.61 uV over the crossings (signoff sim sweeps/crossings.toml noise), with the drawn OTA and rz_bias extracted.
+
+On the schematic, Cx read 63.68 fF at tt and 64.83 fF at ff_cold, where the cgg sum had given 82.65 and 84.62 fF (signoff sim signoff/armreadout.toml noise --schematic, each deck at both corners). The sum counted M1's gate-source capacitance (56 fF of its 72 fF at tt) whole, but the tail follows x at about half its swing, so much of it does not load x. A scratch copy with 10 fF and 100 fF added on x read exactly that much more. The lower Cx moved the estimate from 176.48 to 174.18 uV at tt on the schematic.
