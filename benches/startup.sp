@@ -38,11 +38,6 @@ vhold hold 0 pwl(0 0 1n 0 2n 0)
 shold vdd xdut.xcore.vbp hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e10
 
-* convergence aid: when cold the held state carries so little current that its nodes float and
-* the operating point fails. 1 Tohm from every node to ground settles them and moves the running
-* reference by under 0.001%.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 save @n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids] @n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids]

@@ -123,7 +123,7 @@ A 200 kohm rppd and a 20u/40u NMOS gate capacitor between vbn and the sink in co
 Start-up bench stalled on the extracted cells
 ---------------------------------------------
 
-With the OTA and rz_bias extracted, two start-up runs failed that passed on the schematics (signoff sim, bench startup, at the corners and at the crossings). The 1 ms ramp at ff, 3.6 V, -20 C with wcs passives stopped with "timestep too small" at 0.285 ms, where the supply stood at 1.02 V and vbp fell from 0.92 to 0.59 V as the loop regenerated. The zero start at tt, 3.0 V, 85 C found no operating point of the held state, because gmin and source stepping and the transient operating point all failed. The ramp run now keeps charge to 1e-16 C (chgtol), 100 times tighter than the default, and the zero start begins from 0 V on every node (uic) with the aid already holding vbp on vdd. Every corner and crossing then gave its figures, with 7.75 to 13.9 uA of reference and a kick of 9.4 to 28.0 uA.
+With the OTA and rz_bias extracted, two start-up runs failed that passed on the schematics (signoff sim, bench startup, at the corners and at the crossings). The 1 ms ramp at ff, 3.6 V, -20 C with wcs passives stopped with "timestep too small" at 0.285 ms, where the supply stood at 1.02 V and vbp fell from 0.92 to 0.59 V as the loop regenerated. The zero start at tt, 3.0 V, 85 C found no operating point of the held state, because gmin and source stepping and the transient operating point all failed. The ramp run now keeps charge to 1e-16 C (chgtol), 100 times tighter than the default, and the zero start begins from 0 V on every node (uic) with the aid already holding vbp on vdd. Every corner and crossing then gave its figures, with 7.75 to 13.9 uA of reference and a kick of 9.4 to 28.0 uA. The 1 Tohm shunt from every node, which had helped the held operating point converge, was then no longer needed and was removed. Without it the same runs gave the same references to 0.01%, and none fell back to a transient operating point.
 
 Noise bench can't probe the extracted OTA
 -----------------------------------------
