@@ -85,7 +85,7 @@ The first landing of the whole column in transistors was reviewed once more, by 
    * - R12
      - Zero current is a stable state of gm_bias, yet the startup row could not fail on a missing start-up, because the supply ramp alone started the loop. With the loop held at zero, the 1u/1u start-up device sank 250 to 370 uA, and three hot releases stopped with "timestep too small".
      - serious
-     - The startup testbench also starts the loop from its zero-current state with the supply up (a labelled bench switch holds vbp at vdd and lets go at 200 ns) and prints bias_ua for both starts, or for neither. Mstart is 0.5u/10u, which limits the kick to 13.8 to 34.4 uA, and every hot release runs to its end.
+     - The startup testbench also starts the loop from its zero-current state with the supply up (every node from 0 V, a labelled bench switch holding vbp on vdd until it lets go at 200 ns) and prints bias_ua for both starts, or for neither. Mstart is 0.5u/10u, which limits the kick to 9 to 28 uA over the corners and crossings, and every release runs to its end.
      - startup row at every corner and its eight extremes of supply, temperature and ramp; the planted faults startup_never_releases and startup_never_engages must fail it
    * - R13
      - The noise figure counted the testbench's pixel follower, its floating-diffusion resistor, the rig resistors and the next stage's switch as the IP's, counted that switch twice, and scaled by typed nominal capacitances. Bias noise reached the column sink through vbn and made the largest part.
