@@ -4,10 +4,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 LAYOUTS := ota rz_bias
 export PYTHON_EXE ?= /opt/eda/bin/python3
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all setup netlists layout layout-png rules column test signoff crossings gain-mismatch ci clean
 
