@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout layout-png rules column test signoff crossings gain-mismatch ci clean
+.PHONY: all setup netlists layout layout-png rules column test signoff crossings gain-mismatch plots ci clean
 
 all: netlists
 
@@ -69,6 +69,13 @@ crossings: netlists layout
 
 gain-mismatch: netlists layout
 	signoff sim sweeps/gain_mismatch.toml gain --out build/gain_mismatch -j $(JOBS)
+
+# the datasheet's plots in doc/, from the sign-off run, the gain mismatch and the fixed-gate bench
+# PLOTS and CORNERS pick a subset while working, for example make plots PLOTS="settling loop" CORNERS=tt
+PLOTS ?=
+CORNERS ?=
+plots: setup
+	tclsh scripts/plots.tcl $(if $(CORNERS),-corners "$(CORNERS)") $(PLOTS)
 
 # from source: the netlists and layouts are made again before the tests, the rules and the sign-off
 ci: clean

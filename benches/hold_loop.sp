@@ -108,6 +108,11 @@ let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
+
+* loop gain and phase for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tloop_db tloop_deg
 .endc
 
 .end

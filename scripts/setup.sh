@@ -2,7 +2,7 @@
 # debian packages and folders that the make targets need, installed only where missing
 set -eu
 
-packages="make patch rsync tcl8.6 tcllib"
+packages="make patch rsync tcl8.6 tcllib gnuplot-nox"
 missing=""
 for package in $packages; do
     dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing="$missing $package"
