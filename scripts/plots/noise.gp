@@ -9,7 +9,7 @@ set style histogram clustered gap 1
 set style fill solid 0.8 border -1
 set boxwidth 0.9
 set grid ytics
-set key top left
+set key top left horizontal
 set xtics scale 0 rotate by 25 right
 
 # the limit of the specification holds the total
