@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout layout-png rules column test signoff crossings gain-mismatch ci clean
+.PHONY: all setup netlists layout layout-png rules column test signoff crossings gain-mismatch fixed-gate ci clean
 
 all: netlists
 
@@ -69,6 +69,14 @@ crossings: netlists layout
 
 gain-mismatch: netlists layout
 	signoff sim sweeps/gain_mismatch.toml gain --out build/gain_mismatch -j $(JOBS)
+
+# the replica bias against a fixed gate, at the crossings and the locked corners. R_Z·gm6 probes
+# schematic devices, and the loop and the settling run on the extracted ota as in the sign-off.
+fixed-gate: netlists layout
+	rm -f build/fixed_gate/table.rst build/fixed_gate/fixed_gate.csv
+	signoff sim sweeps/crossings.toml fixed_gate_replica --schematic --out build/fixed_gate/schematic -j $(JOBS)
+	signoff sim sweeps/crossings.toml fixed_gate_loop fixed_gate_column --out build/fixed_gate/extracted -j $(JOBS)
+	tclsh scripts/fixed_gate_table.tcl build/fixed_gate build/fixed_gate/schematic/spec/values.csv build/fixed_gate/extracted/spec/values.csv
 
 # from source: the netlists and layouts are made again before the tests, the rules and the sign-off
 ci: clean

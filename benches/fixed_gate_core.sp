@@ -1,0 +1,18 @@
+* armreadout_core with the nulling device's gate on a fixed divider in place of rz_bias, bench part
+* for the fixed_gate decks only
+.subckt armreadout_fixed_core vdd vss col vref reset x ota_out out
+xbias vdd vss vbp vbn gm_bias
+xota vdd vss vref x ota_out vbp vrz ota
+xcds vdd vss col x out reset cds
+xsource vdd vss col vbn vbp column_source
+
+* fixed gate, 10 uA at tt like the rz_bias branch it replaces. The ratio gives the 2.35546 V of
+* vrz_v in signoff sim sweeps/crossings.toml replica --schematic --corner tt at commit 77bd602.
+xrtop vdd vrz vss rppd w=1u l=364.4u
+xrbottom vrz vss vss rppd w=1u l=911u
+
+* estimated wire loads
+xwire_x x vss cparasitic c=8f
+xwire_out out vss cparasitic c=20f
+xwire_col col vss cparasitic c=15f
+.ends armreadout_fixed_core

@@ -1,0 +1,116 @@
+armreadout replica bias against a fixed gate, hold-phase loop gain of each column, broken at the ota output
+
+* make fixed-gate runs this deck with the ota and rz_bias extracted, as the sign-off runs hold_loop
+
+.include spice/armreadout.spice
+.include benches/fixed_gate_core.sp
+.include benches/parts/pixel.spice
+.include benches/parts/next_stage.spice
+.include benches/parts/surroundings.spice
+
+.param fd_reset=2.6
+
+* supply, reference and hold-phase levels, each column behind its own surroundings
+vsupply supply 0 {vdd}
+vground vss 0 0
+vvref vref_source 0 0.8
+vreset reset_source 0 0
+vsel sel_source 0 {vdd}
+vsample sample_source 0 {vdd}
+vfd fd_drive 0 {fd_reset}
+
+* replica-biased column, with ota_out split from out
+xcore_replica vdd_replica vss col_replica vref_replica reset_replica x_replica ota_out_replica out_replica armreadout_core
+vprobe_replica out_replica ota_out_replica dc 0 ac 0
+iprobe_replica vss ota_out_replica dc 0 ac 0
+raid_replica out_replica x_replica 1g noisy=0
+xrig_replica supply vdd_replica vss vref_source vref_replica reset_source reset_replica sel_source sample_source sample_replica fd_drive col_replica surroundings
+xnext_replica vdd_replica vss out_replica sample_replica held_replica next_stage
+
+* fixed-gate column, the same
+xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed x_fixed ota_out_fixed out_fixed armreadout_fixed_core
+vprobe_fixed out_fixed ota_out_fixed dc 0 ac 0
+iprobe_fixed vss ota_out_fixed dc 0 ac 0
+raid_fixed out_fixed x_fixed 1g noisy=0
+xrig_fixed supply vdd_fixed vss vref_source vref_fixed reset_source reset_fixed sel_source sample_source sample_fixed fd_drive col_fixed surroundings
+xnext_fixed vdd_fixed vss out_fixed sample_fixed held_fixed next_stage
+
+.control
+set num_threads=1
+let unset = 1e30
+
+* no transient operating point, as in the hold-loop bench
+optran 1 1 1 0 10u 0
+op
+
+foreach variant replica fixed
+  let op_out_v = v(out_{$variant})
+  let op_x_v = v(x_{$variant})
+  echo "op_out_{$variant}_v = $&op_out_v"
+  echo "op_x_{$variant}_v = $&op_x_v"
+  let valid_{$variant} = abs(op_out_v - op_x_v) le 10m
+end
+
+* the two columns share only ideal sources, so both take their injection in the same run
+alter vprobe_replica acmag=1
+alter vprobe_fixed acmag=1
+alter iprobe_replica acmag=0
+alter iprobe_fixed acmag=0
+ac dec 50 1 1g
+foreach variant replica fixed
+  let tv_{$variant} = -v(ota_out_{$variant})/v(out_{$variant})
+  let stage1_{$variant} = abs(v(xcore_{$variant}.xota.n1)/v(x_{$variant}))
+  let stage2_{$variant} = abs(v(ota_out_{$variant})/v(xcore_{$variant}.xota.n1))
+end
+alter vprobe_replica acmag=0
+alter vprobe_fixed acmag=0
+alter iprobe_replica acmag=1
+alter iprobe_fixed acmag=1
+ac dec 50 1 1g
+
+foreach variant replica fixed
+  let valid = op1.valid_{$variant}
+  let iload = -i(vprobe_{$variant})
+  let ti = (1 - iload)/iload
+  let tv = ac1.tv_{$variant}
+  let tloop = (tv*ti - 1)/(tv + ti + 2)
+  let tloop_db = db(tloop)
+  let tloop_deg = 180/pi*cph(tloop)
+
+  let ugf = unset
+  let phase_ugf = unset
+  let phase_start = unset
+  meas ac ugf when tloop_db=0 fall=1
+  meas ac phase_ugf find tloop_deg at=ugf
+  meas ac phase_start find tloop_deg at=1
+
+  let stage1_gain = ac1.stage1_{$variant}[0]
+  let stage2_gain = ac1.stage2_{$variant}[0]
+  let a0_db = db(stage1_gain*stage2_gain)
+  echo "stage1_gain_{$variant} = $&stage1_gain"
+  echo "stage2_gain_{$variant} = $&stage2_gain"
+  echo "a0_{$variant}_db = $&a0_db"
+
+  * each check of the hold-loop bench, for this column alone
+  let crossed = ugf lt unset and phase_ugf lt unset and abs(phase_start) le 45
+  let saturated = stage1_gain ge 20 and stage2_gain ge 20 and a0_db ge 74
+  if valid = 0
+    echo "fixed_gate_loop: $variant column's out too far from x, no loop figures"
+  else
+    if crossed = 0
+      echo "fixed_gate_loop: $variant column has no crossover or the wrong loop sign, no loop figures"
+    else
+      if saturated = 0
+        echo "fixed_gate_loop: an ota stage of the $variant column out of saturation, no loop figures"
+      else
+        let pm_deg = 180 + phase_ugf
+        let ugf_mhz = ugf/1e6
+        echo "pm_{$variant}_deg = $&pm_deg"
+        echo "ugf_{$variant}_mhz = $&ugf_mhz"
+      end
+    end
+  end
+end
+.endc
+
+.end
