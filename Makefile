@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout layout-png rules column test signoff crossings gain-mismatch ci clean
+.PHONY: all setup netlists layout layout-png rules column model-test test signoff crossings gain-mismatch ci clean
 
 all: netlists
 
@@ -47,7 +47,19 @@ layout-png: layout
 column: netlists layout
 	signoff sim signoff/armreadout.toml column --corner tt
 
-test: setup
+# the real-number model's own testbench, and a lint of the harness that the model bench builds at each corner
+VERILATOR := verilator --binary --timing -Wall --build-jobs 1
+
+build/model/test/Varmreadout_test: model/armreadout.sv model/armreadout_test.sv
+	@mkdir -p build/model
+	$(VERILATOR) --top-module armreadout_test -Mdir build/model/test $^ > build/model/test.log 2>&1 || { tail -20 build/model/test.log; exit 1; }
+	@if grep -q -- -march=native build/model/test.log; then rm -f $@; echo "$@ was compiled with -march=native"; exit 1; fi
+
+model-test: setup build/model/test/Varmreadout_test
+	verilator --lint-only -Wall --timing --top-module armreadout_replay model/armreadout.sv model/armreadout_replay.sv
+	build/model/test/Varmreadout_test
+
+test: setup model-test
 	tclsh tests/all.tcl
 
 signoff: netlists layout
