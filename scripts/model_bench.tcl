@@ -357,8 +357,10 @@ proc model_bench::fit_gain {samples} {
 
 # tau and the slew rate of the 1 V step. The column still drifts in the tail, so out is compared
 # with the level that the column asks for at each instant, not with its final value, and tau is
-# the least-squares ratio of that distance to the slope of out. The slew rate is the steepest
-# 10 ns slope before the tail. Where the step does not slew, it is only a lower bound.
+# the least-squares ratio of that distance to the slope of out, from 10% of the step to where out
+# first comes within 0.2% of that level, so that a droop after settling is no part of tau. The
+# slew rate is the steepest 10 ns slope before the tail. Where the step does not slew, it is
+# only a lower bound.
 proc model_bench::fit_step {record threshold gain offset_v} {
     variable transfer
     variable tail_top
@@ -393,12 +395,15 @@ proc model_bench::fit_step {record threshold gain offset_v} {
     set top [expr {$tail_top * abs($step)}]
     set bottom [expr {$tail_bottom * abs($step)}]
     set enter -1
-    set leave -1
     set i 0
     foreach distance $distances {
         if {abs($distance) > $top} {set enter $i}
-        if {abs($distance) > $bottom} {set leave $i}
         incr i
+    }
+    set leave -1
+    for {set i [expr {$enter + 1}]} {$enter >= 0 && $i < [llength $distances]} {incr i} {
+        if {abs([lindex $distances $i]) <= $bottom} break
+        set leave $i
     }
     if {$enter < 0 || $leave - $enter < $fit_points_min} {
         error "no linear tail of $fit_points_min points between [expr {$tail_top * 100}]% and [expr {$tail_bottom * 100}]% of the step"

@@ -86,6 +86,22 @@ test model-slew {a step that slews at 5 V/us and settles with 70 ns} -body {
     list [expr {abs([dict get $result slew_v_per_s] / 5e6 - 1.0) < 0.01}] [expr {abs([dict get $result tau_s] / 70e-9 - 1.0) < 0.005}]
 } -result {1 1}
 
+# a 1 V step that settles with 70 ns, then droops by 10 mV/us from 1 us after the edge
+set drooping_step {t {
+    set s [expr {$t - 1.2e-6}]
+    set column [expr {$s > 0 ? 1.35 : 1.6}]
+    set out [expr {0.802 + [lagged_rise $s 1.0 70e-9 20e-9]}]
+    if {$s > 1e-6} {
+        set out [expr {$out - 0.01e6 * ($s - 1e-6)}]
+    }
+    list $column 0.8 [expr {$t < 1e-6 ? 3.3 : 0.0}] $out 0.8
+}}
+
+test model-tau-droop {a tail that droops after it settled is fitted up to where it first comes within 0.2%} -body {
+    set result [model_bench::fit_step [synthetic_record 5.7e-6 1e-9 $drooping_step] 1.65 4.0 0.002]
+    expr {abs([dict get $result tau_s] / 70e-9 - 1.0) < 0.005}
+} -result 1
+
 test model-gain {two rows on a line of slope 4 with 2 mV at zero step} -body {
     set fit [model_bench::fit_gain {{dvcol 0.05 out 1.002 vref 0.8} {dvcol 0.25 out 1.802 vref 0.8}}]
     list [expr {abs([dict get $fit gain] - 4.0) < 1e-9}] [expr {abs([dict get $fit offset_v] - 0.002) < 1e-9}]
