@@ -21,7 +21,7 @@ A 0.5u/20u pull-up with its gate on vss drew 2.3 uA at tt and 3.4 uA at ff_cold 
 Nulling device too wide
 -----------------------
 
-The first MZ (w=12u, two fingers) gave R_Z·gm6 of 0.94 at tt (operating-point run of the unity-gain OTA, outside the sign-off), below the range of 1.0 to 2.0. The replica's diode and MZ had different finger widths, so their threshold and mobility differed. MZ was rebuilt from 22 fingers of 0.3 um, the width of the replica diode MZR, which put k at about 1.2. The sign-off run now reads 1.156 to 1.222 over the corners (rz_gm6 of the hold_loop bench).
+The first MZ (w=12u, two fingers) gave R_Z·gm6 of 0.94 at tt (operating-point run of the unity-gain OTA, outside the sign-off), below the range of 1.0 to 2.0. The replica's diode and MZ had different finger widths, so their threshold and mobility differed. MZ was rebuilt from 22 fingers of 0.3 um, the width of the replica diode MZR, which put k at about 1.2. The sign-off run then read 1.156 to 1.222 over the corners (rz_gm6 of the hold_loop bench, a figure that has since moved to the replica testbench).
 
 Nulling resistance tracked poorly over corners
 ----------------------------------------------
@@ -131,3 +131,35 @@ Noise bench can't probe the extracted OTA
 With ota and rz_bias simulated from their extraction, the noise bench gave no figure (signoff sim signoff/armreadout.toml noise --corner tt): "no such device or model name n.xcore.xota.xm1.nsg13_hv_pmos". The deck named OTA and rz_bias devices in its saturation checks, in Cx (the cgg of M1) and in its hand-kept lists of each block's devices, and the extracted netlist numbers its transistors one per finger. The bench now writes the per-device spectra of both phases to noise_hold.raw and noise_reset.raw, and the estimate integrates each device and sums it into the block that its instance path names. The operating point is judged by the OTA's stage gains from an AC run at 1 Hz (each at least 20, 74 dB in all), and Cx is the capacitance that x drives besides the Cs and Cf units and the aid, from an AC run at 20 MHz. The estimate then read 173.24, 171.00, 171.00 and 177.61 uV at tt, ss_hot, ss_cold and ff_cold, and 163.59 to 185.61 uV over the crossings (signoff sim sweeps/crossings.toml noise), with the drawn OTA and rz_bias extracted.
 
 On the schematic, Cx read 63.68 fF at tt and 64.83 fF at ff_cold, where the cgg sum had given 82.65 and 84.62 fF (signoff sim signoff/armreadout.toml noise --schematic, each deck at both corners). The sum counted M1's gate-source capacitance (56 fF of its 72 fF at tt) whole, but the tail follows x at about half its swing, so much of it does not load x. A scratch copy with 10 fF and 100 fF added on x read exactly that much more. The lower Cx moved the estimate from 176.48 to 174.18 uV at tt on the schematic.
+
+Fixed-gate claim without a run
+------------------------------
+
+The README said that a fixed gate on the nulling device would let R_Z·gm6 spread from 0.94 to 1.54, from runs that were never committed. The fixed-gate testbenches, with a divider of rppd set to the replica's vrz at tt, read 0.609 (ff_cold_wcs) to 3.132 (ss_hot_bcs) over the corners and crossings (``make fixed-gate`` at commit 2d06ebd). The claim was replaced by that run's figures.
+
+Fixed-gate deck stopped on a braced name
+----------------------------------------
+
+The first R_Z·gm6 deck of the fixed-gate comparison stopped with "vector x_{replica} is not available". ngspice expands ``{$variant}`` in ``let`` and ``echo`` but not in the condition of an ``if``. The value is now made by a ``let`` first, and the ``if`` tests that vector.
+
+Model tau read long against the final value
+-------------------------------------------
+
+Fitting the settling constant to ln|out - final value| of the 1 V step gave 74.6 ns at tt, because the column line keeps drifting down in the tail and out follows it. The model testbench compares out with the level that the column asks for at each instant, and reads 65.2 ns at tt, which holds within 1% for other tail windows (signoff sim signoff/armreadout.toml model --corner tt).
+
+A sub-millivolt model figure was refused
+----------------------------------------
+
+signoff refused error_mv = 0.007 as a figure that seemed to lack its unit's prefix. The model bench lists error_mv in as_printed, as the column bench does for read_error_mv.
+
+Verilator lost a counter after a break
+--------------------------------------
+
+In the model's replay harness, a counter updated after a delay inside a ``forever`` loop with ``break`` read as 0 once the loop had ended (Verilator 5.046). The harness uses a ``while`` loop.
+
+First model slips missed their mark
+-----------------------------------
+
+The planted slip for the model row must move error_mv. A feedback unit Cf2 drawn as an NMOS gate capacitor changed the gain so much that the 1 V step of the model testbench read 1.416 V, and the testbench gave no figure (signoff sim, bench model, tt, on a patched copy). The half-size dummy of the reset gate with its gate on out instead of reset_b moved error_mv only to 2.012 mV at ff_cold (the same, ff_cold). The reset gate's PMOS with its gate on x was kept, but the testbench then refused to fit tau, because out droops after it has settled and crosses the level that the column asks for. tau is now fitted only up to where out first comes within 0.2% of that level, which left tt at 65.191 ns and error_mv at 0.007 mV on the product, and gave 164.65 mV under the slip (signoff sim, bench model, tt, each on a copy).
+
+The first sign-off run with this slip still did not count it as caught (``signoff run signoff/armreadout.toml --release`` at commit b51dabf, SIGNOFF FAIL on faults). At ss_hot the slip held out near 1.72 V, so the model testbench's 1 V step read 0.920 V and failed the 5% check that it took from the column testbench. That run gave no figure, and signoff counts a row with a run that gave no value as unmeasured, not as failed. The model testbench now accepts a step within 20% of 1 V, since tau needs only a tail to fit and the settling row still holds the step to 5%. The slip then gave error_mv of 164.65, 170.03, 130.27 and 157.59 mV at tt, ss_hot, ss_cold and ff_cold (signoff sim, bench model, on a patched copy), and the product's figures did not move.

@@ -21,6 +21,8 @@ namespace eval model_bench {
     variable fd_ramp {2.6 2.556 2.512 2.468 2.424 2.38 2.336 2.292 2.248}
     variable level_separation 0.005
 
+    variable step_tolerance 0.2
+
     # tail window as shares of the step, and the span of each slope
     variable tail_top 0.1
     variable tail_bottom 0.002
@@ -363,16 +365,19 @@ proc model_bench::fit_gain {samples} {
 # only a lower bound.
 proc model_bench::fit_step {record threshold gain offset_v} {
     variable transfer
+    variable step_tolerance
     variable tail_top
     variable tail_bottom
     variable fit_spacing
     variable fit_points_min
     variable slope_window
 
-    # the column bench's own checks of a 1 V step held 4.5 us
+    # The column bench's checks of a 1 V step held 4.5 us, with 20% in place of its 5%. The
+    # settling row holds the step to 5%, while tau needs only a tail to fit, so a column whose
+    # output falls short of 1.8 V is still judged on its ramp.
     set times [dict get $record time]
     set outs [dict get $record v(out)]
-    set settling [settle::measure $times $outs]
+    set settling [settle::measure $times $outs $step_tolerance]
     set step [dict get $settling step_v]
     set final [dict get $settling final_v]
     set end [lindex $times end]

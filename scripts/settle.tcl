@@ -78,13 +78,17 @@ proc settle::tail_mean {times values start} {
 }
 
 # returns a dict of settle_us, final_v and step_v, or raises an error when the run can't be judged
-proc settle::measure {times values} {
+proc settle::measure {times values {tolerance {}}} {
     variable edge
     variable window
     variable hold
     variable nominal_step
     variable step_tolerance
     variable band
+
+    if {$tolerance eq ""} {
+        set tolerance $step_tolerance
+    }
 
     set end [lindex $times end]
     if {[lindex $times 0] > $edge} {
@@ -97,8 +101,8 @@ proc settle::measure {times values} {
     set initial [value_at $times $values $edge]
     set final [tail_mean $times $values [expr {$end - $window}]]
     set step [expr {$final - $initial}]
-    if {abs($step - $nominal_step) > $step_tolerance * $nominal_step} {
-        error [format "output step of %.4f V is not %.1f V within %.0f%%" $step $nominal_step [expr {$step_tolerance * 100}]]
+    if {abs($step - $nominal_step) > $tolerance * $nominal_step} {
+        error [format "output step of %.4f V is not %.1f V within %.0f%%" $step $nominal_step [expr {$tolerance * 100}]]
     }
 
     # last time after the edge that out lies outside the band, interpolated to the band's edge

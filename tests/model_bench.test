@@ -102,6 +102,24 @@ test model-tau-droop {a tail that droops after it settled is fitted up to where 
     expr {abs([dict get $result tau_s] / 70e-9 - 1.0) < 0.005}
 } -result 1
 
+# a step of height V that settles with 70 ns
+proc short_step {height} {
+    return [list t [string map [list HEIGHT $height] {
+        set s [expr {$t - 1.2e-6}]
+        set out [expr {0.802 + [lagged_rise $s HEIGHT 70e-9 20e-9]}]
+        list [expr {$s > 0 ? 1.35 : 1.6}] 0.8 [expr {$t < 1e-6 ? 3.3 : 0.0}] $out 0.8
+    }]]
+}
+
+test model-step-short-of-1v {a step 10% short of 1 V, with the gain that the rows gave, still gives its tau} -body {
+    set result [model_bench::fit_step [synthetic_record 5.7e-6 1e-9 [short_step 0.9]] 1.65 3.6 0.002]
+    list [expr {abs([dict get $result tau_s] / 70e-9 - 1.0) < 0.005}] [expr {abs([dict get $result step_v] - 0.9) < 1e-3}]
+} -result {1 1}
+
+test model-step-far-short {a step 25% short of 1 V fails} -body {
+    model_bench::fit_step [synthetic_record 5.7e-6 1e-9 [short_step 0.75]] 1.65 4.0 0.002
+} -returnCodes error -match glob -result {output step of 0.75* V is not 1.0 V within 20%}
+
 test model-gain {two rows on a line of slope 4 with 2 mV at zero step} -body {
     set fit [model_bench::fit_gain {{dvcol 0.05 out 1.002 vref 0.8} {dvcol 0.25 out 1.802 vref 0.8}}]
     list [expr {abs([dict get $fit gain] - 4.0) < 1e-9}] [expr {abs([dict get $fit offset_v] - 0.002) < 1e-9}]
