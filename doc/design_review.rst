@@ -41,12 +41,12 @@ The plan of armreadout was reviewed before any circuit was designed, by reading 
      - The model was fitted from column to output but compared over pixel levels, so the bench's source follower (gain about 0.85) put up to 180 mV between them.
      - major
      - The model is driven by the column voltages of the same transistor ramp run, and the IP's own INL from column to output is budgeted under 1 mV.
-     - model row, not built yet (listed in signoff/pending)
+     - the model row at every corner (the model testbench drives the model with the ramp run's own column voltages); tcltest cases of scripts/model_bench.tcl
    * - R7
      - If gain, offset and tau came from the ramp itself, the model row would judge the residual of its own fit and no slip could move it.
      - major
      - The parameter runs of the model bench use levels that the ramp does not use. The planted fault that must move the model's figure is one the model can't follow (a slow tail or an INL).
-     - model row and its planted fault, not built yet (listed in signoff/pending)
+     - the model row at every corner, whose block runs use fd levels 2.541 and 2.305 V and a check that no ramp level lies within 5 mV of them; the planted fault model_slip_reset_pmos_gate must fail it
    * - R8
      - At vref = 0.8 V the reset gate's PMOS is held off by body effect, so only the NMOS switches and dumps its channel charge on x, up to 24 mV at out, which with the gain error filled the 25 mV read-error limit.
      - major
@@ -100,13 +100,13 @@ The first landing of the whole column in transistors was reviewed once more, by 
    * - R15
      - The claim that a fixed gate would let R_Z·gm6 spread from 0.94 to 1.54 came from runs that are not committed.
      - major
-     - A testbench with the nulling device's gate on a fixed divider of kit resistors beside the replica-biased column, over the corners and crossings.
-     - not built yet, listed in signoff/pending (replica_against_fixed_gate); R_Z·gm6 of the replica alone is printed by ``make crossings``
+     - Testbenches with the nulling device's gate on a fixed divider of two rppd resistors, set to the replica's vrz at tt, beside the replica-biased column, over the locked corners and the crossings. They print R_Z·gm6, the hold-loop phase margin and the settling time for both. The fixed gate gives R_Z·gm6 of 0.609 to 3.132 against the replica's 1.156 to 1.276, and misses no row.
+     - ``make fixed-gate`` at commit 2d06ebd, recorded in Replica bias against a fixed gate; tcltest cases of scripts/fixed_gate_table.tcl and scripts/fixed_gate_settle.tcl
    * - R16
      - read_error_mv is quantized to about 1 uV by the seven digits that ngspice's measures keep.
      - minor
-     - None for the rows. A comparison at the 0.1 mV level must work at 0.01 mV or coarser.
-     - none
+     - None for the rows. The model testbench reads out from its own waveform records, written with twelve significant digits, and prints error_mv at 0.0001 mV, so its comparison against 2 mV is not limited by the measures.
+     - the model row at every corner; tcltest cases of scripts/model_bench.tcl
 
 Runs in one CI run
 ------------------
@@ -138,6 +138,10 @@ Runs in one CI run
      - 30
      - 3 us
      -
+   * - model, a command at each corner
+     - 4 commands of 3 runs each, and a Verilator build and run
+     - two gain rows 6 us, a 1 V step 5.7 us, and the ramp of 9 rows 27 us
+     - model_slip_reset_pmos_gate, 4 commands
    * - hold_loop on the drawn OTA and on the drawn rz_bias, each in its own configuration with DRC, LVS and extraction
      - 8
      - operating point and .ac
