@@ -16,6 +16,12 @@ proc cli::read_text {path what} {
     return $text
 }
 
+proc cli::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # the input file: the first argument, else FILENAME in the signoff run folder, else in the current folder
 proc cli::input_path {argv filename} {
     if {[llength $argv] > 0} {

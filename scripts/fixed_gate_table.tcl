@@ -110,20 +110,14 @@ proc fixed_gate_table::csv {corners found} {
     return [join $lines \n]
 }
 
-proc fixed_gate_table::write {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
 proc fixed_gate_table::main {argv} {
     if {[llength $argv] < 2} {
         error "usage: fixed_gate_table.tcl FOLDER VALUES_CSV ..."
     }
     set folder [lindex $argv 0]
     lassign [collect [lrange $argv 1 end]] corners found
-    write [file join $folder table.rst] [table $corners $found]
-    write [file join $folder fixed_gate.csv] [csv $corners $found]
+    cli::write_text [file join $folder table.rst] "[table $corners $found]\n"
+    cli::write_text [file join $folder fixed_gate.csv] "[csv $corners $found]\n"
 }
 
 cli::run fixed_gate_table [info script]

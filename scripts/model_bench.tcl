@@ -172,13 +172,7 @@ proc model_bench::write_spiceinit {directory} {
     if {$count == 0} {
         error "no osdi lines in $kit"
     }
-    write_text [file join $directory .spiceinit] [join $lines \n]\n
-}
-
-proc model_bench::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    cli::write_text [file join $directory .spiceinit] [join $lines \n]\n
 }
 
 # runs
@@ -195,7 +189,7 @@ proc model_bench::check_log {path} {
 proc model_bench::run_ngspice {directory name text} {
     set deck [file join $directory $name.sp]
     set log [file join $directory $name.log]
-    write_text $deck $text
+    cli::write_text $deck $text
     file delete -force [file join $directory $name.dat]
     if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $directory $deck $log} message]} {
         error "ngspice failed on $deck, see $log"
@@ -250,45 +244,12 @@ proc model_bench::read_record {path names} {
     return $record
 }
 
-# index of the last time at or before t
-proc model_bench::index_at {times t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        error "time $t lies outside the record"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    if {[lindex $times $high] <= $t} {
-        return $high
-    }
-    return $low
-}
-
-proc model_bench::value_at {times values t} {
-    set i [index_at $times $t]
-    if {$i == [llength $times] - 1} {
-        return [lindex $values $i]
-    }
-    set t0 [lindex $times $i]
-    set t1 [lindex $times [expr {$i + 1}]]
-    set v0 [lindex $values $i]
-    set v1 [lindex $values [expr {$i + 1}]]
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
 # the column level held at the last point before t with reset above the threshold, as the model holds it
 proc model_bench::held_level {record threshold t} {
     set times [dict get $record time]
     set columns [dict get $record v(col)]
     set resets [dict get $record v(reset)]
-    for {set i [index_at $times $t]} {$i >= 0} {incr i -1} {
+    for {set i [settle::index_at $times $t]} {$i >= 0} {incr i -1} {
         if {[lindex $resets $i] > $threshold} {
             return [lindex $columns $i]
         }
@@ -299,12 +260,12 @@ proc model_bench::held_level {record threshold t} {
 # column step, out and vref at a sampling instant; dvcol is positive for a falling column
 proc model_bench::sample_at {record threshold t} {
     set times [dict get $record time]
-    set column [value_at $times [dict get $record v(col)] $t]
+    set column [settle::value_at $times [dict get $record v(col)] $t]
     return [dict create \
         time $t \
         dvcol [expr {[held_level $record $threshold $t] - $column}] \
-        out [value_at $times [dict get $record v(out)] $t] \
-        vref [value_at $times [dict get $record v(vref)] $t]]
+        out [settle::value_at $times [dict get $record v(out)] $t] \
+        vref [settle::value_at $times [dict get $record v(vref)] $t]]
 }
 
 # x must sit at vref when each row's reset ends, else the autozero loop never settled
@@ -315,8 +276,8 @@ proc model_bench::check_autozero {record rows} {
     set times [dict get $record time]
     for {set k 0} {$k < $rows} {incr k} {
         set t [expr {$k * $row + $reset_fall - 1e-9}]
-        set x [value_at $times [dict get $record v(xdut.x)] $t]
-        set vref [value_at $times [dict get $record v(vref)] $t]
+        set x [settle::value_at $times [dict get $record v(xdut.x)] $t]
+        set vref [settle::value_at $times [dict get $record v(vref)] $t]
         if {abs($x - $vref) > $autozero_tolerance} {
             error [format "x lies %.1f mV from vref at the end of reset in row %d" [expr {($x - $vref) * 1e3}] [expr {$k + 1}]]
         }
@@ -391,10 +352,10 @@ proc model_bench::fit_step {record threshold gain offset_v} {
     set slopes {}
     for {set i 0} {$i <= $count} {incr i} {
         set t [expr {$first + $i * $fit_spacing}]
-        set target [expr {[value_at $times [dict get $record v(vref)] $t] + $offset_v \
-            + $gain * ($held - [value_at $times [dict get $record v(col)] $t])}]
-        lappend distances [expr {$target - [value_at $times $outs $t]}]
-        lappend slopes [expr {([value_at $times $outs [expr {$t + $half}]] - [value_at $times $outs [expr {$t - $half}]]) / $slope_window}]
+        set target [expr {[settle::value_at $times [dict get $record v(vref)] $t] + $offset_v \
+            + $gain * ($held - [settle::value_at $times [dict get $record v(col)] $t])}]
+        lappend distances [expr {$target - [settle::value_at $times $outs $t]}]
+        lappend slopes [expr {([settle::value_at $times $outs [expr {$t + $half}]] - [settle::value_at $times $outs [expr {$t - $half}]]) / $slope_window}]
     }
 
     set top [expr {$tail_top * abs($step)}]
@@ -518,7 +479,7 @@ proc model_bench::compare {record model_out threshold instants} {
     set samples {}
     foreach t $instants {
         set sample [sample_at $record $threshold $t]
-        set model [value_at $times $model_out $t]
+        set model [settle::value_at $times $model_out $t]
         lappend samples [list $t [dict get $sample dvcol] [dict get $sample out] $model \
             [expr {($model - [dict get $sample out]) * 1e3}]]
     }

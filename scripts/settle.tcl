@@ -41,22 +41,38 @@ proc settle::read_waveform {path} {
     return [list $times $values]
 }
 
-# linear interpolation at time t
-proc settle::value_at {times values t} {
-    set count [llength $times]
+# index of the last time at or before t
+proc settle::index_at {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
     if {$t < [lindex $times 0] || $t > [lindex $times end]} {
         error "time $t lies outside the waveform"
     }
-    for {set i 1} {$i < $count} {incr i} {
-        set t1 [lindex $times $i]
-        if {$t1 >= $t} {
-            set t0 [lindex $times [expr {$i - 1}]]
-            set v0 [lindex $values [expr {$i - 1}]]
-            set v1 [lindex $values $i]
-            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    return [lindex $values end]
+    if {[lindex $times $high] <= $t} {
+        return $high
+    }
+    return $low
+}
+
+# linear interpolation at time t
+proc settle::value_at {times values t} {
+    set i [index_at $times $t]
+    if {$i == [llength $times] - 1} {
+        return [lindex $values $i]
+    }
+    set t0 [lindex $times $i]
+    set t1 [lindex $times [expr {$i + 1}]]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values [expr {$i + 1}]]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
 # trapezoidal mean over the last part of the waveform
