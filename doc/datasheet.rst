@@ -32,7 +32,7 @@ Block diagram
    * - Cell
      - Contents
    * - gm_bias
-     - Beta-multiplier constant-gm bias (K = 4, rppd source resistor, NMOS cascodes) with a start-up that injects 9 to 28 uA only while the loop is at zero current. Reference current 10 uA at tt.
+     - Beta-multiplier constant-gm bias (K = 4, rppd source resistor, NMOS cascodes) with a start-up that injects 9.4 to 28.0 uA only while the loop is at zero current (``make crossings`` at commit 6949007, over the corners and crossings). Reference current 10 uA at tt by design.
    * - rz_bias
      - One vbp copy of 10 uA into a diode replica of the nulling device stacked on a one-finger replica of M6 at M6's current density. Drawn.
    * - ota
@@ -332,6 +332,8 @@ Layout
 ------
 
 The OTA with its Miller capacitor and rz_bias are drawn by Magic Tcl scripts (layout/ota.tcl and layout/rz_bias.tcl, ``make layout``). The OTA has a common-centroid input pair, an interdigitated mirror and dummies, and rz_bias draws each replica device as one finger between two dummies, so that it has the surroundings of an inner finger of the OTA device that it copies. Both cells are simulated from their capacitance-only extraction in every row of the sign-off.
+
+The sizes and areas come from the bounding boxes in the release run above, and the phase margins from ``signoff run signoff/ota.toml --release`` and ``signoff/rz_bias.toml --release`` at commit 5738c4a, each with that cell alone extracted and the other leaves schematic, at the four corners.
 
 .. list-table::
    :header-rows: 1
