@@ -46,31 +46,31 @@ C {devices/opin.sym} -500 -230 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -500 -200 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -500 -170 0 0 {name=p7 lab=vrz}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M5
-w=40u
+w=50u
 l=1u
-ng=4
+ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -150 0 0 {name=M1
-w=24u
+w=32u
 l=1u
-ng=4
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=M2
-w=24u
+w=32u
 l=1u
-ng=4
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 50 0 0 {name=M3
-w=8u
+w=10u
 l=4u
 ng=2
 m=1
@@ -78,7 +78,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 50 0 0 {name=M4
-w=8u
+w=10u
 l=4u
 ng=2
 m=1
@@ -86,25 +86,25 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 50 0 0 {name=M6
-w=40u
+w=21u
 l=1u
-ng=10
+ng=7
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=M7
-w=100u
+w=35u
 l=1u
-ng=10
+ng=7
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=MZ
-w=6.6u
+w=2.4u
 l=1u
-ng=22
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -150,17 +150,17 @@ C {devices/lab_pin.sym} 420 -100 0 0 {name=l31 lab=n1}
 C {devices/lab_pin.sym} 440 -150 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 800 -200 0 0 {name=l33 lab=miller}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l34 lab=out}
-T {40 uA tail, four vbp units} 70 -325 0 0 0.2 0.2 {}
-T {gm 150 uS at 20 uA keeps f_u with 2 pF} -150 -195 0 0 0.2 0.2 {}
+T {50 uA tail, five vbp units} 70 -325 0 0 0.2 0.2 {}
+T {gm 180 uS at 25 uA, gain 8 crosses 1.1 MHz hot} -150 -195 0 0 0.2 0.2 {}
 T {well tied to tail, no body effect,} -150 -175 0 0 0.2 0.2 {}
 T {tail keeps 1 V at 3.0 V and vref 0.8 V} -150 -155 0 0 0.2 0.2 {}
 T {matched to m1} 250 -175 0 0 0.2 0.2 {}
 T {l=4u, gm3 near gm1/2 cuts mirror noise} -150 25 0 0 0.2 0.2 {}
-T {w=8u keeps m1 in saturation when hot} -150 45 0 0 0.2 0.2 {}
+T {w=10u keeps m1 in saturation when hot} -150 45 0 0 0.2 0.2 {}
 T {matched to m3} 250 25 0 0 0.2 0.2 {}
-T {gm6 800 uS at 100 uA,} 650 25 0 0 0.2 0.2 {}
-T {l=1u keeps c1 near 0.13 pF} 650 45 0 0 0.2 0.2 {}
-T {100 uA, ten vbp units} 650 -325 0 0 0.2 0.2 {}
-T {22 fingers of mzr set rz = 1.2/gm6,} 450 -195 0 0 0.2 0.2 {}
-T {k = cc/(cc - c1) puts the zero on p3} 450 -175 0 0 0.2 0.2 {}
+T {gm6 350 uS at 35 uA, its pole sits on} 650 25 0 0 0.2 0.2 {}
+T {the replica-set zero, 3u fingers like m6r} 650 45 0 0 0.2 0.2 {}
+T {35 uA, seven half vbp units} 650 -325 0 0 0.2 0.2 {}
+T {8 fingers of mzr set rz = 2/gm6,} 450 -195 0 0 0.2 0.2 {}
+T {k = 1 + cl/cc puts the zero on p2 in reset} 450 -175 0 0 0.2 0.2 {}
 T {2 pF halves ota thermal noise, bottom plate on out} 830 -165 0 0 0.2 0.2 {}

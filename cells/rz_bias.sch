@@ -21,7 +21,7 @@ C {devices/iopin.sym} -300 -220 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -190 0 0 {name=p3 lab=vbp}
 C {devices/opin.sym} -300 -160 0 0 {name=p4 lab=vrz}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MP
-w=10u
+w=5u
 l=1u
 ng=1
 m=1
@@ -37,7 +37,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=M6R
-w=4u
+w=3u
 l=1u
 ng=1
 m=1
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l9 lab=replica}
 C {devices/lab_pin.sym} -40 80 0 0 {name=l10 lab=replica}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 40 80 0 1 {name=l12 lab=vss}
-T {one vbp unit, 10 uA} 90 -225 0 0 0.2 0.2 {}
-T {one 0.3u finger of mz at 10 uA} 90 -95 0 0 0.2 0.2 {}
-T {vov 0.7 V keeps k flat over corners} 90 -75 0 0 0.2 0.2 {}
-T {one 4u finger of m6 at m6 density} 90 45 0 0 0.2 0.2 {}
+T {half a vbp unit, 5 uA} 90 -225 0 0 0.2 0.2 {}
+T {one 0.3u finger of mz at 5 uA} 90 -95 0 0 0.2 0.2 {}
+T {vov near 0.5 V leaves mp headroom} 90 -75 0 0 0.2 0.2 {}
+T {one 3u finger of m6 at m6 density} 90 45 0 0 0.2 0.2 {}
