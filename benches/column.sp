@@ -5,7 +5,9 @@ armreadout column, one row read and held
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6 fd_signal=2.305
+.param code=1
+.include benches/parts/gain_code.spice
+.param fd_signal={fd_reset - fd_step}
 
 * supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
@@ -23,7 +25,10 @@ vsample sample_source 0 {vdd}
 vfd fd_drive 0 pwl(0 {fd_reset} 1.2u {fd_reset} 1.25u {fd_signal})
 
 xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
-xdut vdd vss col vref reset out armreadout
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xdut vdd vss col vref reset cf1 cf2 cf4 out armreadout
 xnext vdd vss out sample held next_stage
 
 .control
@@ -57,16 +62,18 @@ if missing = 0 and abs(x_reset - vref_sample) < 0.05
   let dvcol_v = col_before - col_sample
   let out_sample_v = out_sample
   let step_v = out_final - out_before
-  let read_error_mv = 1e3*abs(out_sample - vref_sample - 4*dvcol_v)
+  let read_error_mv = 1e3*abs(out_sample - vref_sample - gain_nominal*dvcol_v)
   let power_mw = 1e3*supply_mean
   echo "dvcol_v = $&dvcol_v"
   echo "out_sample_v = $&out_sample_v"
   echo "step_v = $&step_v"
   echo "read_error_mv = $&read_error_mv"
   echo "power_mw = $&power_mw"
+  echo "step_nominal_v = $&step_out"
   set wr_singlescale
   set wr_vecnames
   wrdata out.txt v(out)
+  echo $&step_out > step.txt
 else
   echo "column: invalid run, no figures"
 end

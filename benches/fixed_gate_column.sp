@@ -8,7 +8,9 @@ armreadout replica bias against a fixed gate, one row read and held by each colu
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6 fd_signal=2.305
+.param code=1
+.include benches/parts/gain_code.spice
+.param fd_signal={fd_reset - fd_step}
 
 * supply and reference, each column behind its own surroundings
 vsupply supply 0 {vdd}
@@ -25,12 +27,15 @@ vfd fd_drive 0 pwl(0 {fd_reset} 1.2u {fd_reset} 1.25u {fd_signal})
 
 * replica-biased column
 xrig_replica supply vdd_replica vss vref_source vref_replica reset_source reset_replica sel_source sample_source sample_replica fd_drive col_replica surroundings
-xcore_replica vdd_replica vss col_replica vref_replica reset_replica x_replica out_replica out_replica armreadout_core
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xcore_replica vdd_replica vss col_replica vref_replica reset_replica cf1 cf2 cf4 x_replica out_replica out_replica armreadout_core
 xnext_replica vdd_replica vss out_replica sample_replica held_replica next_stage
 
 * fixed-gate column
 xrig_fixed supply vdd_fixed vss vref_source vref_fixed reset_source reset_fixed sel_source sample_source sample_fixed fd_drive col_fixed surroundings
-xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed x_fixed out_fixed out_fixed armreadout_fixed_core
+xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed cf1 cf2 cf4 x_fixed out_fixed out_fixed armreadout_fixed_core
 xnext_fixed vdd_fixed vss out_fixed sample_fixed held_fixed next_stage
 
 .control

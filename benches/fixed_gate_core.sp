@@ -1,9 +1,9 @@
 * armreadout_core with the nulling device's gate on a fixed divider in place of rz_bias, bench part
 * for the fixed_gate decks only
-.subckt armreadout_fixed_core vdd vss col vref reset x ota_out out
+.subckt armreadout_fixed_core vdd vss col vref reset cf1 cf2 cf4 x ota_out out
 xbias vdd vss vbp vbn gm_bias
 xota vdd vss vref x ota_out vbp vrz ota
-xcds vdd vss col x out reset cds
+xcds vdd vss col x out reset cf1 cf2 cf4 cds
 xsource vdd vss col vbn vbp column_source
 
 * fixed gate, 10 uA at tt like the rz_bias branch it replaces. The ratio gives the 2.35546 V of

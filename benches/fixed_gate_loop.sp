@@ -8,7 +8,8 @@ armreadout replica bias against a fixed gate, hold-phase loop gain of each colum
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6
+.param code=1
+.include benches/parts/gain_code.spice
 
 * supply, reference and hold-phase levels, each column behind its own surroundings
 vsupply supply 0 {vdd}
@@ -20,7 +21,10 @@ vsample sample_source 0 {vdd}
 vfd fd_drive 0 {fd_reset}
 
 * replica-biased column, with ota_out split from out
-xcore_replica vdd_replica vss col_replica vref_replica reset_replica x_replica ota_out_replica out_replica armreadout_core
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xcore_replica vdd_replica vss col_replica vref_replica reset_replica cf1 cf2 cf4 x_replica ota_out_replica out_replica armreadout_core
 vprobe_replica out_replica ota_out_replica dc 0 ac 0
 iprobe_replica vss ota_out_replica dc 0 ac 0
 raid_replica out_replica x_replica 1g noisy=0
@@ -28,7 +32,7 @@ xrig_replica supply vdd_replica vss vref_source vref_replica reset_source reset_
 xnext_replica vdd_replica vss out_replica sample_replica held_replica next_stage
 
 * fixed-gate column, the same
-xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed x_fixed ota_out_fixed out_fixed armreadout_fixed_core
+xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed cf1 cf2 cf4 x_fixed ota_out_fixed out_fixed armreadout_fixed_core
 vprobe_fixed out_fixed ota_out_fixed dc 0 ac 0
 iprobe_fixed vss ota_out_fixed dc 0 ac 0
 raid_fixed out_fixed x_fixed 1g noisy=0

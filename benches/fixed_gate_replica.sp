@@ -6,7 +6,8 @@ armreadout replica bias against a fixed gate, r_z against 1/gm6 at the hold-phas
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6
+.param code=1
+.include benches/parts/gain_code.spice
 
 * supply, reference and hold-phase levels, each column behind its own surroundings
 vsupply supply 0 {vdd}
@@ -18,13 +19,16 @@ vsample sample_source 0 {vdd}
 vfd fd_drive 0 {fd_reset}
 
 * replica-biased column
-xcore_replica vdd_replica vss col_replica vref_replica reset_replica x_replica out_replica out_replica armreadout_core
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xcore_replica vdd_replica vss col_replica vref_replica reset_replica cf1 cf2 cf4 x_replica out_replica out_replica armreadout_core
 raid_replica out_replica x_replica 1g noisy=0
 xrig_replica supply vdd_replica vss vref_source vref_replica reset_source reset_replica sel_source sample_source sample_replica fd_drive col_replica surroundings
 xnext_replica vdd_replica vss out_replica sample_replica held_replica next_stage
 
 * fixed-gate column
-xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed x_fixed out_fixed out_fixed armreadout_fixed_core
+xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed cf1 cf2 cf4 x_fixed out_fixed out_fixed armreadout_fixed_core
 raid_fixed out_fixed x_fixed 1g noisy=0
 xrig_fixed supply vdd_fixed vss vref_source vref_fixed reset_source reset_fixed sel_source sample_source sample_fixed fd_drive col_fixed surroundings
 xnext_fixed vdd_fixed vss out_fixed sample_fixed held_fixed next_stage

@@ -5,7 +5,12 @@ armreadout gain, two rows at two pixel levels
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6 fd_small=2.541 fd_large=2.305
+.param code=1
+.include benches/parts/gain_code.spice
+.param fd_small={fd_reset - 0.2*fd_step} fd_large={fd_reset - fd_step}
+
+* the second row's reset, where a bench that starts in another code changes to code
+.param code_change=3.3u
 
 * supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
@@ -23,7 +28,10 @@ vsample sample_source 0 pwl(0 {vdd} 2.7u {vdd} 2.702u 0 3u 0 3.002u {vdd} 5.7u {
 vfd fd_drive 0 pwl(0 {fd_reset} 1.2u {fd_reset} 1.25u {fd_small} 3u {fd_small} 3.05u {fd_reset} 4.2u {fd_reset} 4.25u {fd_large})
 
 xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
-xdut vdd vss col vref reset out armreadout
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xdut vdd vss col vref reset cf1 cf2 cf4 out armreadout
 xnext vdd vss out sample held next_stage
 
 .control
@@ -58,11 +66,15 @@ if missing = 0 and abs(x_reset1 - vref_sample) < 0.05 and abs(x_reset2 - vref_sa
   let dvcol1_v = col_before1 - col_sample1
   let dvcol2_v = col_before2 - col_sample2
   let gain = (out_sample2 - out_sample1)/(dvcol2_v - dvcol1_v)
+  let gain_ratio = gain/gain_nominal
+  let read_error2_mv = 1e3*abs(out_sample2 - vref_sample - gain_nominal*dvcol2_v)
   echo "dvcol1_v = $&dvcol1_v"
   echo "dvcol2_v = $&dvcol2_v"
   echo "out1_v = $&out_sample1"
   echo "out2_v = $&out_sample2"
   echo "gain = $&gain"
+  echo "gain_ratio = $&gain_ratio"
+  echo "read_error2_mv = $&read_error2_mv"
 else
   echo "gain: invalid run, no figures"
 end

@@ -5,7 +5,8 @@ armreadout hold-phase loop gain, broken at the ota output
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6
+.param code=1
+.include benches/parts/gain_code.spice
 
 * supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
@@ -21,7 +22,10 @@ vsample sample_source 0 {vdd}
 vfd fd_drive 0 {fd_reset}
 
 * the column, with ota_out split from out
-xcore vdd vss col vref reset x ota_out out armreadout_core
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xcore vdd vss col vref reset cf1 cf2 cf4 x ota_out out armreadout_core
 
 * loop probe: series voltage and shunt current injection
 vprobe out ota_out dc 0 ac 0

@@ -5,7 +5,8 @@ armreadout input-referred noise estimate from .noise of the reset and hold phase
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6
+.param code=1
+.include benches/parts/gain_code.spice
 
 * supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
@@ -21,7 +22,10 @@ vsample sample_source 0 {vdd}
 vfd fd_drive 0 {fd_reset} ac 1
 
 * the column
-xcore vdd vss col vref reset x out out armreadout_core
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xcore vdd vss col vref reset cf1 cf2 cf4 x out out armreadout_core
 
 * measurement aid, not part of the column: with reset low nothing else sets x at dc.
 * 1 Gohm with Cf puts a pole near 0.6 kHz, far below the crossover, and adds no noise.
@@ -45,10 +49,18 @@ set supply_level = "$&vdd_value"
 echo "op_out_v = $&op_out_v"
 echo "op_x_v = $&op_x_v"
 
-* the cell's 8 and 2 units and the next stage's hold, at this run's corner
+* the cell's 8 sampling units, the feedback units that the code switches in, and the next
+* stage's hold, at this run's corner. A section is on where its port sits above half the supply.
 let cs = @c.xcore.xcds.xcs1.c1[capacitance] + @c.xcore.xcds.xcs2.c1[capacitance] + @c.xcore.xcds.xcs3.c1[capacitance] + @c.xcore.xcds.xcs4.c1[capacitance]
 let cs = cs + @c.xcore.xcds.xcs5.c1[capacitance] + @c.xcore.xcds.xcs6.c1[capacitance] + @c.xcore.xcds.xcs7.c1[capacitance] + @c.xcore.xcds.xcs8.c1[capacitance]
-let cf = @c.xcore.xcds.xcf1.c1[capacitance] + @c.xcore.xcds.xcf2.c1[capacitance]
+let on1 = v(cf1) gt vdd_value/2
+let on2 = v(cf2) gt vdd_value/2
+let on4 = v(cf4) gt vdd_value/2
+set section_on = ( $&on1 $&on2 $&on2 $&on4 $&on4 $&on4 $&on4 )
+let cf = @c.xcore.xcds.xcf0.c1[capacitance]
+let cf = cf + on1*@c.xcore.xcds.xcf1_1.c1[capacitance]
+let cf = cf + on2*(@c.xcore.xcds.xcf2_1.c1[capacitance] + @c.xcore.xcds.xcf2_2.c1[capacitance])
+let cf = cf + on4*(@c.xcore.xcds.xcf4_1.c1[capacitance] + @c.xcore.xcds.xcf4_2.c1[capacitance] + @c.xcore.xcds.xcf4_3.c1[capacitance] + @c.xcore.xcds.xcf4_4.c1[capacitance])
 let csample = @c.xnext.xchold.c1[capacitance]
 echo "cs_f = $&cs"
 echo "cf_f = $&cf"
@@ -72,8 +84,11 @@ let charge = (v(x) - v(out))/1e9/j(omega)
 foreach unit xcs1 xcs2 xcs3 xcs4 xcs5 xcs6 xcs7 xcs8
   let charge = charge + @c.xcore.xcds.{$unit}.c1[capacitance]*(v(xcore.xcds.{$unit}.1) - v(col))
 end
-foreach unit xcf1 xcf2
-  let charge = charge + @c.xcore.xcds.{$unit}.c1[capacitance]*(v(xcore.xcds.{$unit}.1) - v(out))
+let charge = charge + @c.xcore.xcds.xcf0.c1[capacitance]*(v(xcore.xcds.xcf0.1) - v(out))
+let index = 0
+foreach unit xcf1_1 xcf2_1 xcf2_2 xcf4_1 xcf4_2 xcf4_3 xcf4_4
+  let charge = charge + $section_on[$&index]*@c.xcore.xcds.{$unit}.c1[capacitance]*(v(xcore.xcds.{$unit}.1) - v(out))
+  let index = index + 1
 end
 let cx = -imag(j(omega)*charge/v(x))/omega
 echo "cx_f = $&cx"

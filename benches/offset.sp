@@ -5,7 +5,8 @@ armreadout offset, one row with no signal
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6
+.param code=1
+.include benches/parts/gain_code.spice
 
 * supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
@@ -23,7 +24,10 @@ vsample sample_source 0 pwl(0 {vdd} 2.7u {vdd} 2.702u 0)
 vfd fd_drive 0 {fd_reset}
 
 xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
-xdut vdd vss col vref reset out armreadout
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xdut vdd vss col vref reset cf1 cf2 cf4 out armreadout
 xnext vdd vss out sample held next_stage
 
 .control

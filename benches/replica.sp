@@ -5,7 +5,8 @@ armreadout replica nulling bias, r_z against 1/gm6 at the hold-phase operating p
 .include benches/parts/next_stage.spice
 .include benches/parts/surroundings.spice
 
-.param fd_reset=2.6
+.param code=1
+.include benches/parts/gain_code.spice
 
 * supply, behind the surroundings' source impedance
 vsupply supply 0 {vdd}
@@ -20,7 +21,10 @@ vsel sel_source 0 {vdd}
 vsample sample_source 0 {vdd}
 vfd fd_drive 0 {fd_reset}
 
-xcore vdd vss col vref reset x out out armreadout_core
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xcore vdd vss col vref reset cf1 cf2 cf4 x out out armreadout_core
 
 * measurement aid outside the column, as in the hold-loop bench: it sets x at dc with reset low
 raid out x 1g noisy=0

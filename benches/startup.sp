@@ -3,6 +3,9 @@
 .include benches/parts/pixel.spice
 .include benches/parts/next_stage.spice
 
+.param code=1
+.include benches/parts/gain_code.spice
+
 .csparam tend = {ramp + 20u}
 .csparam tmax = {ramp / 500}
 .csparam vdd_level = {vdd}
@@ -29,7 +32,10 @@ xrcolumn column_source col vss rppd w=0.5u l=19u
 xline col vss column_line
 
 xnext vdd vss out sample held next_stage
-xdut vdd vss col vref reset out armreadout
+* feedback bank code
+xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
+
+xdut vdd vss col vref reset cf1 cf2 cf4 out armreadout
 
 * bench aid, not part of the column: for the zero start it shorts vbp to vdd, which holds every
 * device of the loop at zero current while the start-up pulls against it, and lets go at release.

@@ -23,6 +23,7 @@ namespace eval noise_sum {
         xcore.xcds. cds
         xrig.xpixel. pixel
         xrig. rig
+        xcode. rig
         xnext. next
     }
 }

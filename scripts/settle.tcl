@@ -93,8 +93,17 @@ proc settle::tail_mean {times values start} {
     return [expr {$area / $span}]
 }
 
+# the mode's test step, the one number of the step.txt that the column deck writes
+proc settle::read_step {path} {
+    set text [string trim [cli::read_text $path "step file"]]
+    if {![regexp $cli::number $text] || !($text > 0)} {
+        error "unparsed step in $path: $text"
+    }
+    return $text
+}
+
 # returns a dict of settle_us, final_v and step_v, or raises an error when the run can't be judged
-proc settle::measure {times values {tolerance {}}} {
+proc settle::measure {times values {tolerance {}} {nominal {}}} {
     variable edge
     variable window
     variable hold
@@ -104,6 +113,9 @@ proc settle::measure {times values {tolerance {}}} {
 
     if {$tolerance eq ""} {
         set tolerance $step_tolerance
+    }
+    if {$nominal eq ""} {
+        set nominal $nominal_step
     }
 
     set end [lindex $times end]
@@ -117,8 +129,8 @@ proc settle::measure {times values {tolerance {}}} {
     set initial [value_at $times $values $edge]
     set final [tail_mean $times $values [expr {$end - $window}]]
     set step [expr {$final - $initial}]
-    if {abs($step - $nominal_step) > $tolerance * $nominal_step} {
-        error [format "output step of %.4f V is not %.1f V within %.0f%%" $step $nominal_step [expr {$tolerance * 100}]]
+    if {abs($step - $nominal) > $tolerance * $nominal} {
+        error [format "output step of %.4f V is not %.1f V within %.0f%%" $step $nominal [expr {$tolerance * 100}]]
     }
 
     # last time after the edge that out lies outside the band, interpolated to the band's edge
@@ -154,8 +166,9 @@ proc settle::measure {times values {tolerance {}}} {
 
 proc settle::main {argv} {
     set path [cli::input_path $argv out.txt]
+    set nominal [read_step [cli::input_path [lrange $argv 1 end] step.txt]]
     lassign [read_waveform $path] times values
-    set result [measure $times $values]
+    set result [measure $times $values {} $nominal]
     puts [format "settle_final_v = %.6f" [dict get $result final_v]]
     puts [format "settle_step_v = %.6f" [dict get $result step_v]]
     puts [format "settle_us = %.5f" [dict get $result settle_us]]

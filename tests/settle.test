@@ -63,6 +63,32 @@ test settle-short-record {a record that ends with the row can't give the final v
     settle_case settle_short_record.txt
 } -returnCodes error -match glob -result {waveform ends at *}
 
+# each mode's own step
+
+test settle-gain1-step {a 0.6 V step settles in tau ln(1000) against its own nominal} -body {
+    lassign [settle::read_waveform [file join $::cases settle_gain1_step.txt]] times values
+    set result [settle::measure $times $values {} [settle::read_step [file join $::cases settle_step_0v6.txt]]]
+    list [expr {abs([dict get $result settle_us] - 0.06 * log(1000.0)) < 0.003}] [expr {abs([dict get $result step_v] - 0.6) < 1e-4}]
+} -result {1 1}
+
+test settle-gain1-against-1v {a 0.6 V step is no 1 V step} -body {
+    lassign [settle::read_waveform [file join $::cases settle_gain1_step.txt]] times values
+    settle::measure $times $values {} 1.0
+} -returnCodes error -match glob -result {output step of 0.6000 V is not 1.0 V*}
+
+test settle-1v-against-gain1 {a 1 V step is no 0.6 V step} -body {
+    lassign [settle::read_waveform [file join $::cases settle_exponential.txt]] times values
+    settle::measure $times $values {} 0.6
+} -returnCodes error -match glob -result {output step of 1.0000 V is not 0.6 V*}
+
+test settle-step-garbled {a step file that is not one number fails} -body {
+    settle::read_step [file join $::cases settle_step_garbled.txt]
+} -returnCodes error -match glob -result {unparsed step *}
+
+test settle-step-missing {a missing step file fails} -body {
+    settle::read_step [file join $::cases settle_step_nonexistent.txt]
+} -returnCodes error -match glob -result {no step file *}
+
 # damaged input
 
 test settle-missing {a missing file fails} -body {
@@ -87,8 +113,13 @@ test settle-script-exit {the script exits non-zero and prints no figure on a bad
 } -result {1 0}
 
 test settle-script-figure {the script prints the figure on a good record} -body {
-    set output [exec tclsh [file join $::root scripts settle.tcl] [file join $::cases settle_exponential.txt]]
+    set output [exec tclsh [file join $::root scripts settle.tcl] [file join $::cases settle_exponential.txt] [file join $::cases settle_step_1v.txt]]
     regexp {settle_us = 0\.69} $output
 } -result 1
+
+test settle-script-no-step {the script fails without the mode's step} -body {
+    set status [catch {exec tclsh [file join $::root scripts settle.tcl] [file join $::cases settle_exponential.txt] [file join $::cases settle_step_nonexistent.txt]} output]
+    list $status [string match *settle_us* $output]
+} -result {1 0}
 
 cleanupTests

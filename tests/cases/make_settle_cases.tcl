@@ -46,6 +46,14 @@ write_case settle_wrong_sign.txt "1 V step downwards, tau 100 ns" \
     {t {exponential $t $::edge -1.0 100e-9}}
 write_case settle_half_step.txt "0.5 V step, tau 100 ns" \
     {t {exponential $t $::edge 0.5 100e-9}}
+write_case settle_gain1_step.txt "0.6 V step of the gain 1 mode, tau 60 ns, settles in tau ln(1000)" \
+    {t {exponential $t $::edge 0.6 60e-9}}
+
+foreach {name text} {settle_step_1v.txt 1.0 settle_step_0v6.txt 0.6 settle_step_garbled.txt "step_out = 0.6"} {
+    set channel [open [file join $directory $name] w]
+    puts $channel $text
+    close $channel
+}
 write_case settle_late_kick.txt "1 V step, tau 100 ns, with a 20 mV kick at 2.7 us decaying with tau 20 ns" \
     {t {expr {[exponential $t $::edge 1.0 100e-9] + ($t >= 2.7e-6 ? 0.02 * exp(-($t - 2.7e-6) / 20e-9) : 0.0)}}}
 write_case settle_large_then_small.txt "1 V step, tau 50 ns, a 50 mV excursion at 1.6 us, then a 3 mV one from 2.0 to 2.02 us" \
