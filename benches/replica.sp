@@ -49,6 +49,16 @@ echo "out_v = $&out_v"
 echo "vrz_v = $&vrz_v"
 echo "m6_margin_v = $&m6_margin_v"
 echo "m7_margin_v = $&m7_margin_v"
+
+* headroom of the replica's own devices
+let mp_margin_v = @n.xcore.xreplica.xmp.nsg13_hv_pmos[vds] - @n.xcore.xreplica.xmp.nsg13_hv_pmos[vdss]
+let mzr_margin_v = @n.xcore.xreplica.xmzr.nsg13_hv_nmos[vds] - @n.xcore.xreplica.xmzr.nsg13_hv_nmos[vdss]
+let m6r_margin_v = @n.xcore.xreplica.xm6r.nsg13_hv_nmos[vds] - @n.xcore.xreplica.xm6r.nsg13_hv_nmos[vdss]
+let replica_margin_v = min(mp_margin_v, min(mzr_margin_v, m6r_margin_v))
+echo "mp_margin_v = $&mp_margin_v"
+echo "mzr_margin_v = $&mzr_margin_v"
+echo "m6r_margin_v = $&m6r_margin_v"
+echo "replica_margin_v = $&replica_margin_v"
 if abs(out_v - v(x)) gt 10m or m6_margin_v le 0 or m7_margin_v le 0
   echo "replica: out away from x or output stage out of saturation, no figures"
   quit

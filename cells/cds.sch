@@ -11,6 +11,8 @@ T {section switches: x-side gate on when cfn is high,} 1080 -900 0 0 0.3 0.3 {}
 T {out-side gate ties an off section's plate to out} 1080 -870 0 0 0.3 0.3 {}
 T {x-side nmos 1u a unit, under 2 kohm into 125 fF a unit} 1080 -700 0 0 0.2 0.2 {}
 T {an off section holds no charge and loads nothing} 1080 -680 0 0 0.2 0.2 {}
+T {out-side gates 0.3u: they carry only leakage, and their junctions join x when on} 1080 -640 0 0 0.2 0.2 {}
+T {x-side pmos 0.3u: held off at vref by body effect, and its junction on x leaks into x when hot} 1080 -660 0 0 0.2 0.2 {}
 T {static inverters, cfn to cfn_b} 1080 -1120 0 0 0.3 0.3 {}
 T {9.075u square is one 125 fF unit} 0 -330 0 0 0.2 0.2 {}
 T {bottom plates face col and out} 0 -300 0 0 0.2 0.2 {}
@@ -191,7 +193,7 @@ C {devices/lab_pin.sym} 1100 -770 0 0 {name=lMx1n_s sig_type=std_logic lab=bank1
 C {devices/lab_pin.sym} 1100 -800 2 0 {name=lMx1n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1230 -800 0 0 {name=Mx1p
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -203,7 +205,7 @@ C {devices/lab_pin.sym} 1250 -770 0 0 {name=lMx1p_s sig_type=std_logic lab=bank1
 C {devices/lab_pin.sym} 1250 -800 2 0 {name=lMx1p_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 -800 0 0 {name=Mo1n
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -215,7 +217,7 @@ C {devices/lab_pin.sym} 1400 -770 0 0 {name=lMo1n_s sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1400 -800 2 0 {name=lMo1n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1530 -800 0 0 {name=Mo1p
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -263,7 +265,7 @@ C {devices/lab_pin.sym} 1800 -770 0 0 {name=lMx2n_s sig_type=std_logic lab=bank2
 C {devices/lab_pin.sym} 1800 -800 2 0 {name=lMx2n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1930 -800 0 0 {name=Mx2p
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -275,7 +277,7 @@ C {devices/lab_pin.sym} 1950 -770 0 0 {name=lMx2p_s sig_type=std_logic lab=bank2
 C {devices/lab_pin.sym} 1950 -800 2 0 {name=lMx2p_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -800 0 0 {name=Mo2n
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -287,7 +289,7 @@ C {devices/lab_pin.sym} 2100 -770 0 0 {name=lMo2n_s sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2100 -800 2 0 {name=lMo2n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2230 -800 0 0 {name=Mo2p
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -335,7 +337,7 @@ C {devices/lab_pin.sym} 2500 -770 0 0 {name=lMx4n_s sig_type=std_logic lab=bank4
 C {devices/lab_pin.sym} 2500 -800 2 0 {name=lMx4n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2630 -800 0 0 {name=Mx4p
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -347,7 +349,7 @@ C {devices/lab_pin.sym} 2650 -770 0 0 {name=lMx4p_s sig_type=std_logic lab=bank4
 C {devices/lab_pin.sym} 2650 -800 2 0 {name=lMx4p_b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2780 -800 0 0 {name=Mo4n
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -359,7 +361,7 @@ C {devices/lab_pin.sym} 2800 -770 0 0 {name=lMo4n_s sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2800 -800 2 0 {name=lMo4n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2930 -800 0 0 {name=Mo4p
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -10,8 +10,10 @@
 * a higher floating-diffusion reset starts the column at 1.5 V or more for gains under 4
 .param fd_reset = {gain_nominal < 3 ? 2.9 : 2.6}
 
-* floating-diffusion fall for a column step of step_out/gain through the follower's 0.8475
-.param follower_gain = 0.8475
+* floating-diffusion fall for a column step of step_out/gain through the follower. Its gain is
+* 0.8475 over the falls of gains 8 and 4, and drops to about 0.80 at ss_hot over the larger falls
+* of gains 2 and 1, so those take 0.83 to keep every corner's step within 5%.
+.param follower_gain = {gain_nominal < 3 ? 0.83 : 0.8475}
 .param fd_step = {step_out/(gain_nominal*follower_gain)}
 
 * a bench may start in another code and change to code at code_change, during a reset
