@@ -26,6 +26,11 @@ proc crossings_table::read_values {path} {
         }
         lassign $fields row where value unit netlist
         set corner [lindex $where 0]
+
+        # each gain code of a mode row is a column of its own
+        if {[regexp {(?:^|\s)code=([0-9]+)(?:\.0*)?(?:\s|$)} $where -> code]} {
+            set row "$row code $code"
+        }
         if {$row eq "" || $corner eq "" || ![regexp $cli::number $value]} {
             error "unparsed line in $path: $line"
         }

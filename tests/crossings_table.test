@@ -30,6 +30,12 @@ test crossings-merge {a second file adds its rows, and a corner it alone has} -b
         [regexp {\* - tt\n     - not run\n     - not run\n     - 1.2095$} $table]
 } -result {{phase_margin startup rz_gm6} {ss_cold_bcs fs_hot_3v6 tt} 1 1}
 
+test crossings-codes {each gain code of a mode row is a column, in the order of the file} -body {
+    set data [crossings_case values_codes.csv]
+    set table [crossings_table::table $data]
+    list [dict get $data rows] [regexp {\* - ss_hot\n     - 1.2\n     - 0.45\n     - 96\n     - 94.5$} $table]
+} -result {{{settling_modes code 0} {settling_modes code 7} {phase_margin_modes code 7} {phase_margin_modes code 0}} 1}
+
 test crossings-not-run {a row that has no figure at a corner says so} -body {
     crossings_table::cell {}
 } -result {not run}
