@@ -111,8 +111,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CC
 model=cap_cmim
-w=36.5e-6
-l=36.5e-6
+w=18e-6
+l=73.96e-6
 m=1
 spiceprefix=X
 }
@@ -164,3 +164,4 @@ T {35 uA, seven half vbp units} 650 -325 0 0 0.2 0.2 {}
 T {8 fingers of mzr set rz = 2/gm6,} 450 -195 0 0 0.2 0.2 {}
 T {k = 1 + cl/cc puts the zero on p2 in reset} 450 -175 0 0 0.2 0.2 {}
 T {2 pF halves ota thermal noise, bottom plate on out} 830 -165 0 0 0.2 0.2 {}
+T {18u x 73.96u fits the 20 um column, same c as 36.5u square} 830 -145 0 0 0.2 0.2 {}
