@@ -1,5 +1,6 @@
 units microns
 snap internal
+drc off
 load ota
 box values 0 0 0 0
 
@@ -14,98 +15,113 @@ proc tag {net layer x1 y1 x2 y2} {
     port make
 }
 
-# one device row: the generator's cell with its own guard ring, its ring's lower left corner at (x, y).
-# its gate straps (conn_gates) come too close to the strips in metal2, so gates are joined in metal3.
-proc row {name kind x y w l nf args} {
-    global rows
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$kind $name w $w l $l nf $nf guard 1 conn_gates 0 doports 0 {*}$args
-    lassign [cellname property [instance list celldef $name] FIXED_BBOX] x1 y1 x2 y2
-    set rows($name) [list [expr {$x - $x1}] [expr {$y - $y1}] $w [expr {$l + 0.38}] $nf $x2]
+# one cut with 0.05 um of both metals around it
+proc via {n x y} {
+    rect via$n [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
-proc centre {name} {
-    return [lrange $::rows($name) 0 1]
+# A device in its own guard ring, turned so that its fingers stack up the strip with strip 0 at
+# the bottom and the gate contacts on the left. The ring's lower edge lies at y, and its upper
+# edge is returned. The generator shifts the diffusion 0.095 um to the right, away from the
+# contacts, and the ring is moved out on both sides to keep pSD clear of the gates.
+proc device {name kind x y w l nf args} {
+    global devices
+    box values 0 0 0 0
+    magic::gencell sg13g2::$kind $name w $w l $l nf $nf guard 1 topc 1 botc 0 set_y_to_guard 0.7 conn_gates 0 doports 0 {*}$args
+    set cell [instance list celldef $name]
+    lassign [cellname property $cell FIXED_BBOX] x1 y1 x2 y2
+    select cell $name
+    delete
+    set cy [expr {$y + $x2 + 0.15}]
+    box values 0 0 0 0
+    getcell $cell 270 child 0 0 parent ${x}um ${cy}um
+    identify $name
+    set devices($name) [list $x $cy $w $l $nf $y2 $x2]
+    return [expr {$cy + $x2 + 0.15}]
 }
 
 proc strip {name i} {
-    lassign $::rows($name) cx cy w pitch nf
-    return [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    lassign $::devices($name) x cy w l nf
+    return [expr {$cy + ($i - $nf / 2.0) * ($l + 0.38)}]
 }
 
 proc gate {name j} {
-    return [expr {[strip $name $j] + [lindex $::rows($name) 3] / 2.0}]
+    lassign $::devices($name) x cy w l
+    return [expr {[strip $name $j] + ($l + 0.38) / 2.0}]
 }
 
-proc ring_side {name side} {
-    lassign $::rows($name) cx cy w pitch nf hx
-    return [expr {$cx + $side * $hx}]
+proc diffusion {name side} {
+    lassign $::devices($name) x cy w
+    return [expr {$x + $side * $w / 2.0 + 0.095}]
 }
 
-# a cut with both its metals drawn 0.05 um wider
-proc via {n x1 y1 x2 y2} {
-    foreach metal [list m$n m[expr {$n + 1}]] {
-        rect $metal [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    }
-    rect via$n $x1 $y1 $x2 $y2
+proc pad {name} {
+    return [expr {[diffusion $name -1] - 0.22}]
 }
 
-# metal3 bus over the diffusion, with via2 down to the listed source and drain strips
-proc bus {name dy strips x1 x2} {
-    set y [expr {[lindex [centre $name] 1] + $dy}]
+proc ring {name side} {
+    lassign $::devices($name) x cy w l nf rx ry
+    return [list [expr {$x + $side * $rx}] [expr {$cy + $side * $ry}]]
+}
+
+# source and drain strips out to the right in metal2, with via2 to the column at x
+proc taps {name strips x} {
+    set x1 [expr {[diffusion $name 1] - 0.1}]
     foreach i $strips {
-        set x [strip $name $i]
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+        set y [strip $name $i]
+        rect m2 $x1 [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+        via 2 $x $y
     }
-    rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    return $y
 }
 
-# metal3 track on the gate contacts of the listed fingers, above (1) or below (-1) the row
-proc gates {name side fingers x1 x2} {
-    lassign $::rows($name) cx cy w
-    set y [expr {$cy + $side * ($w / 2.0 + 0.22)}]
+# gate contacts of the listed fingers to the column at x, out to the left in metal2
+proc gates {name fingers x} {
+    set p [pad $name]
     foreach j $fingers {
-        set x [gate $name $j]
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+        set y [gate $name $j]
+        if {$x < $p} {
+            rect m2 [expr {$x - 0.145}] [expr {$y - 0.15}] $p [expr {$y + 0.15}]
+        }
+        via 2 $x $y
     }
-    rect m3 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
-    return $y
 }
 
-# outer strip joined to the guard ring in metal1
-proc tie_ring {name i side} {
-    set cy [lindex [centre $name] 1]
-    set x [strip $name $i]
-    set ring [ring_side $name $side]
-    rect m1 [expr {min($x, $ring)}] [expr {$cy - 0.5}] [expr {max($x, $ring)}] [expr {$cy + 0.5}]
-}
-
-# guard ring brought up to metal3 on its left side
-proc ring_up {name y} {
-    set x [ring_side $name -1]
-    rect m1 [expr {$x - 1.0}] [expr {$y - 0.3}] [expr {$x + 0.08}] [expr {$y + 0.3}]
-    via 1 [expr {$x - 0.9}] [expr {$y - 0.2}] [expr {$x - 0.5}] [expr {$y + 0.2}]
-    via 2 [expr {$x - 0.9}] [expr {$y - 0.2}] [expr {$x - 0.5}] [expr {$y + 0.2}]
-}
-
-# dummy gate tied to the strip beside it, in metal1 over the top gate contact
+# dummy gate joined to the outer strip beside it
 proc dummy {name j i} {
-    lassign $::rows($name) cx cy w
-    set x [strip $name $i]
+    lassign $::devices($name) x cy w l
+    set p [pad $name]
     set g [gate $name $j]
-    set top [expr {$cy + $w / 2.0 + 0.325}]
-    rect m1 [expr {$x - 0.15}] [expr {$cy + $w / 2.0 - 0.5}] [expr {$x + 0.15}] $top
-    rect m1 [expr {min($x - 0.15, $g - 0.44)}] [expr {$top - 0.21}] [expr {max($x + 0.15, $g + 0.44)}] $top
+    set y [strip $name $i]
+    set half [expr {($l - 0.22) / 2.0}]
+    rect m2 [expr {$p - 0.145}] [expr {min($y - 0.1, $g - $half)}] [expr {$p + 0.145}] [expr {max($y + 0.1, $g + $half)}]
+    rect m2 [expr {$p - 0.145}] [expr {$y - 0.1}] [expr {[diffusion $name -1] + 0.2}] [expr {$y + 0.1}]
 }
 
-proc trunk {x y1 y2} {
-    rect m4 [expr {$x - 0.3}] [expr {$y1 - 0.25}] [expr {$x + 0.3}] [expr {$y2 + 0.25}]
+# outer strip joined to the guard ring below (-1) or above (1) in metal1
+proc tie_ring {name i side} {
+    set y [strip $name $i]
+    set ring [lindex [ring $name $side] 1]
+    set x [expr {([diffusion $name -1] + [diffusion $name 1]) / 2.0}]
+    rect m1 [expr {$x - 0.5}] [expr {min($y, $ring - 0.08)}] [expr {$x + 0.5}] [expr {max($y, $ring + 0.08)}]
 }
 
-proc drop {x y} {
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+# right side of the guard ring up to the column at x
+proc ring_tap {name y x} {
+    set r [lindex [ring $name 1] 0]
+    rect m1 [expr {$r - 0.15}] [expr {$y - 0.25}] [expr {$r + 0.15}] [expr {$y + 0.25}]
+    via 1 $r $y
+    rect m2 $r [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+    via 2 $x $y
+}
+
+proc column {x y1 y2} {
+    rect m3 [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y2 + 0.25}]
+}
+
+proc jumper {x1 x2 y} {
+    via 3 $x1 $y
+    via 3 $x2 $y
+    rect m4 [expr {$x1 - 0.25}] [expr {$y - 0.25}] [expr {$x2 + 0.25}] [expr {$y + 0.25}]
 }
 
 proc every {from to {step 2}} {
@@ -114,121 +130,141 @@ proc every {from to {step 2}} {
     return $list
 }
 
-# trunks and rows
-set tail_x 2.0
-set mirror_x 3.5
-set n1_x 5.0
-set vss_x 6.5
-set out_x 38.3
-set left 9.0
-set cap_x 45.5
+# device centre and column positions. the rail column is vdd over m5 and m7 and vss from the
+# mirror down, and the tail column turns into miller below m6.
+set cx 7.0
+set rail_x 13.8
+set tail_x 14.8
+set n1_x 15.8
+set mirror_x 16.8
+set out_x 17.8
+set vbp_x 1.875
+set inp_x 3.1
+set inn_x 4.0
 
-row mp sg13_hv_pmos $left 33.61 10 1 14
-row pair sg13_hv_pmos $left 21.91 6 1 10
-row mirror sg13_hv_nmos $left 13.41 4 4 6
-row m6 sg13_hv_nmos $left 6.41 4 1 10
-# gate contacts on top only, so that the source and drain pads of the 0.3 um fingers can grow
-# downwards, and the ring moved out to keep pSD clear of the gates
-row mz sg13_hv_nmos $left 1.875 0.3 1 22 botc 0 set_y_to_guard 0.7
+# miller capacitor, 2 pF, bottom plate on out. one tall plate keeps metal5 under the 30 um slit width.
+set cap_w 18.0
+set cap_l 73.96
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim cc w $cap_w l $cap_l wmax $cap_w lmax $cap_l doports 0
+set plate_top [expr {$cap_l + 1.2}]
 
-# m5 (fingers 0 to 3) and m7 (4 to 13) share the vdd strips
-set vdd_y [bus mp 3.0 [every 0 14] 0 [expr {[strip mp 14] + 0.3}]]
-set tail_top [bus mp 0 {1 3} [expr {$tail_x - 0.3}] [expr {[strip mp 3] + 0.3}]]
-set out_top [bus mp -3.0 [every 5 13] [expr {[strip mp 5] - 0.3}] [expr {$out_x + 0.3}]]
-set vbp_y [gates mp 1 [every 0 13 1] 0 [expr {[gate mp 13] + 0.3}]]
-tie_ring mp 0 -1
-tie_ring mp 14 1
-
-# input pair: dummy, m1 m1, m2 m2 m2 m2, m1 m1, dummy
-set tail_bottom [bus pair 1.8 {0 1 3 5 7 9 10} [expr {$tail_x - 0.3}] [expr {[strip pair 10] + 0.3}]]
-set mirror_top [bus pair 0 {2 8} [expr {$mirror_x - 0.3}] [expr {[strip pair 8] + 0.3}]]
-set n1_top [bus pair -1.8 {4 6} [expr {$n1_x - 0.3}] [expr {[strip pair 6] + 0.3}]]
-set inn_y [gates pair 1 {1 2 7 8} 0 [expr {[gate pair 8] + 0.3}]]
-set inp_y [gates pair -1 {3 4 5 6} 0 [expr {[gate pair 6] + 0.3}]]
-dummy pair 0 0
-dummy pair 9 10
-tie_ring pair 0 -1
-tie_ring pair 10 1
-
-# mirror: dummy, m3, m4 m4, m3, dummy. the outer strips are drains of m3, so the dummies
-# are shorted on mirror, where lvs drops them, and not tied to vss
-set mirror_bottom [bus mirror 1.0 {0 1 5 6} [expr {$mirror_x - 0.3}] [expr {[strip mirror 6] + 0.3}]]
-set vss_top [bus mirror 0 {2 4} [expr {$vss_x - 0.3}] [expr {[strip mirror 4] + 0.3}]]
-set n1_mirror [bus mirror -1.0 {3} [expr {$n1_x - 0.3}] [expr {[strip mirror 3] + 0.3}]]
-set mirror_gate [gates mirror 1 [every 0 5 1] [expr {$mirror_x - 0.3}] [expr {[gate mirror 5] + 0.3}]]
-ring_up mirror $vss_top
-
-# second stage
-set vss_m6 [bus m6 0.8 [every 0 10] [expr {$vss_x - 0.3}] [expr {[strip m6 10] + 0.3}]]
-set out_bottom [bus m6 -0.8 [every 1 9] [expr {[strip m6 1] - 0.3}] [expr {$out_x + 0.3}]]
-set m6_gate [gates m6 1 [every 0 9 1] [expr {$n1_x - 0.3}] [expr {[gate m6 9] + 0.3}]]
-tie_ring m6 0 -1
-tie_ring m6 10 1
-
-# nulling device: the 0.3 um fingers leave no room for a bus over the diffusion, so each
-# strip has a metal3 stub (miller up, n1 down) and the gates are joined in metal2
-lassign [centre mz] mz_x mz_y
-set miller_y [expr {$mz_y + 1.6}]
-set n1_mz [expr {$mz_y - 1.6}]
-foreach i [every 0 22 1] {
-    set x [strip mz $i]
-    rect m1 [expr {$x - 0.15}] [expr {$mz_y - 0.38}] [expr {$x + 0.15}] [expr {$mz_y + 0.01}]
-    rect m2 [expr {$x - 0.1}] [expr {$mz_y - 0.7}] [expr {$x + 0.1}] [expr {$mz_y + 0.05}]
-    rect via2 [expr {$x - 0.1}] [expr {$mz_y - 0.65}] [expr {$x + 0.1}] [expr {$mz_y - 0.35}]
-    if {$i % 2 == 0} {
-        rect m3 [expr {$x - 0.1}] [expr {$mz_y - 0.7}] [expr {$x + 0.1}] [expr {$miller_y + 0.25}]
-    } else {
-        rect m3 [expr {$x - 0.1}] [expr {$n1_mz - 0.25}] [expr {$x + 0.1}] [expr {$mz_y - 0.3}]
-    }
-}
-rect m3 [expr {[strip mz 0] - 0.1}] [expr {$miller_y - 0.25}] 43.7 [expr {$miller_y + 0.25}]
-rect m3 [expr {$n1_x - 0.3}] [expr {$n1_mz - 0.25}] [expr {[strip mz 21] + 0.1}] [expr {$n1_mz + 0.25}]
-set vrz_y [expr {$mz_y + 0.575}]
-rect m2 0 [expr {$vrz_y - 0.225}] [expr {[gate mz 21] + 0.39}] [expr {$vrz_y + 0.225}]
-set vss_mz [expr {$mz_y - 0.35}]
-ring_up mz $vss_mz
-rect m3 [expr {$vss_x - 0.3}] [expr {$vss_mz - 0.25}] [expr {$left - 0.45}] [expr {$vss_mz + 0.25}]
-
-# left trunks
-trunk $tail_x $tail_bottom $tail_top
-drop $tail_x $tail_bottom
-drop $tail_x $tail_top
-trunk $mirror_x $mirror_bottom $mirror_top
-foreach y [list $mirror_bottom $mirror_gate $mirror_top] {drop $mirror_x $y}
-trunk $n1_x $n1_mz $n1_top
-foreach y [list $n1_mz $m6_gate $n1_mirror $n1_top] {drop $n1_x $y}
-trunk $vss_x $vss_mz $vss_top
-foreach y [list $vss_mz $vss_m6 $vss_top] {drop $vss_x $y}
-
-# miller capacitor, bottom plate on out. the generator stops at 30 um, the metal slit limit,
-# but the kit's deck asks for no slits on a mim
-box values ${cap_x}um 0um ${cap_x}um 0um
-magic::gencell sg13g2::cap_cmim cc w 36.5 l 36.5 wmax 36.5 lmax 36.5 doports 0
-
-# out trunk to the bottom plate
-trunk $out_x $out_bottom $out_top
-drop $out_x $out_bottom
-drop $out_x $out_top
-rect m5 [expr {$out_x - 0.3}] 19.5 [expr {$cap_x + 0.5}] 20.5
-rect via4 [expr {$out_x - 0.2}] 19.6 [expr {$out_x + 0.2}] 20.4
-
-# top plate down to the miller bus
-set landing [list 41.5 [expr {$miller_y - 1.1}] 43.7 [expr {$miller_y + 1.1}]]
+# top plate down from the miller column, clear of the wide bottom plate
+set landing [list [expr {$tail_x - 1.1}] [expr {$plate_top + 0.8}] [expr {$tail_x + 1.1}] [expr {$plate_top + 3.0}]]
 lassign $landing x1 y1 x2 y2
 foreach metal {m3 m4 m5 m6} {rect $metal $x1 $y1 $x2 $y2}
 rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 rect via5 [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]
-rect m6 $x1 $y1 [expr {$cap_x + 2.0}] $y2
+rect m6 $x1 [expr {$cap_l - 2.0}] $x2 $y2
+set landing_y [expr {($y1 + $y2) / 2.0}]
+
+# bottom plate up to the out column
+set out_low [expr {$plate_top + 2.5}]
+rect m5 [expr {$out_x - 0.3}] [expr {$plate_top - 1.0}] [expr {$out_x + 0.3}] [expr {$out_low + 0.3}]
+rect m4 [expr {$out_x - 0.3}] [expr {$out_low - 0.3}] [expr {$out_x + 0.3}] [expr {$out_low + 0.3}]
+via 4 $out_x $out_low
+via 3 $out_x $out_low
+
+# nulling device: dummy, eight mz fingers, dummy. the contacts of the 0.3 um strips alone are
+# under the metal1 area rule, so each strip's metal1 is drawn on to the right.
+set top [device mz sg13_hv_nmos $cx [expr {$y2 + 1.0}] 0.3 1 10]
+foreach i [every 0 10 1] {
+    set y [strip mz $i]
+    rect m1 [expr {[diffusion mz -1] + 0.045}] [expr {$y - 0.15}] [expr {[diffusion mz 1] + 0.3}] [expr {$y + 0.15}]
+}
+taps mz {0 1 3 5 7 9 10} $tail_x
+taps mz {2 4 6 8} $n1_x
+gates mz [every 1 8 1] [pad mz]
+dummy mz 0 0
+dummy mz 9 10
+ring_tap mz [gate mz 0] $rail_x
+set miller_top [strip mz 10]
+set vss_low [gate mz 0]
+set n1_low [strip mz 2]
+set vrz_y [list [gate mz 1] [gate mz 8]]
+
+# second stage: dummy, seven m6 fingers, dummy
+set top [device m6 sg13_hv_nmos $cx [expr {$top + 1.5}] 3 1 9]
+taps m6 {1 3 5 7} $rail_x
+taps m6 {2 4 6 8 9} $out_x
+gates m6 [every 1 7 1] [pad m6]
+dummy m6 0 0
+dummy m6 8 9
+tie_ring m6 0 -1
+column [pad m6] [gate m6 1] [gate m6 7]
+jumper [pad m6] $n1_x [gate m6 4]
+
+# mirror: dummy, m3, m4 m4, m3, dummy. the dummies sit on mirror, where lvs drops them.
+set top [device mirror sg13_hv_nmos $cx [expr {$top + 1.5}] 5 4 6]
+taps mirror {0 1 5 6} $mirror_x
+taps mirror {2 4} $rail_x
+taps mirror {3} $n1_x
+gates mirror [every 0 5 1] [pad mirror]
+dummy mirror 0 0
+dummy mirror 5 6
+ring_tap mirror [gate mirror 0] $rail_x
+column [pad mirror] [gate mirror 0] [gate mirror 5]
+set vss_top [strip mirror 4]
+set mirror_low [strip mirror 0]
+
+# input pair: dummy, m1 m1 m2 m2 m2 m2 m1 m1, m1 m1 m2 m2 m2 m2 m1 m1, dummy. the ring is the
+# pair's own well, tied to tail.
+set top [device pair sg13_hv_pmos $cx [expr {$top + 1.5}] 4 1 18]
+taps pair [concat 0 [every 1 17] 18] $tail_x
+taps pair {2 8 10 16} $mirror_x
+taps pair {4 6 12 14} $n1_x
+gates pair {1 2 7 8 9 10 15 16} $inn_x
+gates pair {3 4 5 6 11 12 13 14} $inp_x
+dummy pair 0 0
+dummy pair 17 18
+tie_ring pair 0 -1
+tie_ring pair 18 1
+column $inn_x [gate pair 1] [gate pair 16]
+column $inp_x [gate pair 3] [gate pair 14]
+set tail_low [strip pair 0]
+set mirror_top [strip pair 16]
+set n1_top [strip pair 14]
+
+# tail, five 10 um fingers. the pair's well and this one's are on different nets, hence the gap.
+set top [device m5 sg13_hv_pmos $cx [expr {$top + 3.2}] 10 1 5]
+taps m5 {0 2 4} $rail_x
+taps m5 {1 3 5} $tail_x
+gates m5 [every 0 4 1] $vbp_x
+tie_ring m5 0 -1
+set vdd_low [strip m5 0]
+set tail_top [strip m5 5]
+set vbp_low [gate m5 0]
+
+# load, seven 5 um fingers
+set top [device m7 sg13_hv_pmos $cx [expr {$top + 2.0}] 5 1 7]
+taps m7 {0 2 4 6} $rail_x
+taps m7 {1 3 5 7} $out_x
+gates m7 [every 0 6 1] $vbp_x
+tie_ring m7 0 -1
+set vdd_top [strip m7 6]
+set out_top [strip m7 7]
+set vbp_top [gate m7 6]
+
+# columns
+column $rail_x $vss_low $vss_top
+column $rail_x $vdd_low $vdd_top
+column $tail_x $landing_y $miller_top
+column $tail_x $tail_low $tail_top
+column $n1_x $n1_low $n1_top
+column $mirror_x $mirror_low $mirror_top
+column $out_x $out_low $out_top
+column $vbp_x $vbp_low $vbp_top
+column [pad mz] {*}$vrz_y
 
 # ports
-tag vdd m3 0 [expr {$vdd_y - 0.25}] 1.0 [expr {$vdd_y + 0.25}]
-tag vbp m3 0 [expr {$vbp_y - 0.145}] 1.0 [expr {$vbp_y + 0.145}]
-tag inn m3 0 [expr {$inn_y - 0.145}] 1.0 [expr {$inn_y + 0.145}]
-tag inp m3 0 [expr {$inp_y - 0.145}] 1.0 [expr {$inp_y + 0.145}]
-tag vrz m2 0 [expr {$vrz_y - 0.225}] 1.0 [expr {$vrz_y + 0.225}]
-tag vss m4 [expr {$vss_x - 0.3}] 5.0 [expr {$vss_x + 0.3}] 6.0
-tag out m4 [expr {$out_x - 0.3}] 25.0 [expr {$out_x + 0.3}] 26.0
+tag vdd m3 [expr {$rail_x - 0.25}] [expr {$vdd_top - 0.25}] [expr {$rail_x + 0.25}] [expr {$vdd_top + 0.25}]
+tag vss m3 [expr {$rail_x - 0.25}] [expr {$vss_top - 0.25}] [expr {$rail_x + 0.25}] [expr {$vss_top + 0.25}]
+tag inp m3 [expr {$inp_x - 0.25}] [expr {[gate pair 3] - 0.25}] [expr {$inp_x + 0.25}] [expr {[gate pair 3] + 0.25}]
+tag inn m3 [expr {$inn_x - 0.25}] [expr {[gate pair 1] - 0.25}] [expr {$inn_x + 0.25}] [expr {[gate pair 1] + 0.25}]
+tag out m3 [expr {$out_x - 0.25}] [expr {$out_top - 0.25}] [expr {$out_x + 0.25}] [expr {$out_top + 0.25}]
+tag vbp m3 [expr {$vbp_x - 0.25}] [expr {$vbp_top - 0.25}] [expr {$vbp_x + 0.25}] [expr {$vbp_top + 0.25}]
+tag vrz m3 [expr {[pad mz] - 0.25}] [expr {[gate mz 1] - 0.25}] [expr {[pad mz] + 0.25}] [expr {[gate mz 1] + 0.25}]
 
 gds write build/layout/ota.gds
 quit -noprompt
