@@ -1,11 +1,22 @@
 `timescale 1ns / 1fs
 
 module armreadout_replay #(
+    parameter int code = 1,
     parameter real gain = 4.0,
     parameter real tau_ns = 70.0,
     parameter real offset_mv = 0.0,
     parameter real slew_v_per_us = 20.0
 );
+
+    import armreadout_modes::*;
+
+    // The fitted mode's entries replace the defaults at its code alone, so that a model that
+    // decodes cf1, cf2 and cf4 wrongly runs on the defaults of another mode and shows it.
+    localparam table_t gains = with_entry(nominal_gain, code, gain);
+    localparam table_t taus = with_entry(uniform(70.0), code, tau_ns);
+    localparam table_t offsets = with_entry(uniform(0.0), code, offset_mv);
+    localparam table_t slews = with_entry(uniform(20.0), code, slew_v_per_us);
+    localparam logic [2:0] cf = 3'(code);
 
     // the model takes each input change before out is written
     localparam realtime take_ns = 1e-6;
@@ -16,16 +27,24 @@ module armreadout_replay #(
     real out;
 
     armreadout #(
-        .gain(gain),
-        .tau_ns(tau_ns),
-        .offset_mv(offset_mv),
-        .slew_v_per_us(slew_v_per_us)
+        .gain(gains),
+        .tau_ns(taus),
+        .offset_mv(offsets),
+        .slew_v_per_us(slews)
     ) model (
         .col(col),
         .vref(vref),
         .reset(reset),
+        .cf1(cf[0]),
+        .cf2(cf[1]),
+        .cf4(cf[2]),
         .out(out)
     );
+
+    initial begin
+        if (code < 0 || code > 7)
+            $fatal(1, "code %0d is not one of 0 to 7", code);
+    end
 
     initial begin
         string samples_path;

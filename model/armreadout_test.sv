@@ -2,6 +2,9 @@
 
 module armreadout_test;
 
+    import armreadout_modes::*;
+
+    // gain 4 (code 1) for most checks
     localparam real gain = 4.0;
     localparam real tau_ns = 72.0;
     localparam real offset_v = 2e-3;
@@ -9,22 +12,35 @@ module armreadout_test;
     localparam real tolerance = 1e-6;
     localparam real linear_v = slew_v_per_ns * tau_ns;
 
+    // gain 2 (code 3) and gain 1 (code 7), each with a settling and an offset of its own
+    localparam real tau2_ns = 40.0;
+    localparam real offset2_v = -1e-3;
+    localparam real tau1_ns = 30.0;
+    localparam real offset1_v = 3e-3;
+
+    localparam table_t taus = '{120.0, tau_ns, 70.0, tau2_ns, 70.0, 70.0, 70.0, tau1_ns};
+    localparam table_t offsets = '{0.5, offset_v * 1e3, 0.0, offset2_v * 1e3, 0.0, 0.0, 0.0, offset1_v * 1e3};
+
     real col = 1.8;
     real vref = 0.8;
     logic reset = 1'b1;
+    logic [2:0] code = 3'd1;
     real out;
     int checks = 0;
     int failures = 0;
 
     armreadout #(
-        .gain(gain),
-        .tau_ns(tau_ns),
-        .offset_mv(offset_v * 1e3),
-        .slew_v_per_us(slew_v_per_ns * 1e3)
+        .gain(nominal_gain),
+        .tau_ns(taus),
+        .offset_mv(offsets),
+        .slew_v_per_us(uniform(slew_v_per_ns * 1e3))
     ) model (
         .col(col),
         .vref(vref),
         .reset(reset),
+        .cf1(code[0]),
+        .cf2(code[1]),
+        .cf4(code[2]),
         .out(out)
     );
 
@@ -93,6 +109,36 @@ module armreadout_test;
         vref = 0.81;
         wait_until(6400.0);
         expect_out("vref moved", vref + offset_v + gain * 0.1);
+
+        // gain 2, code changed in reset, 100 mV of column fall
+        wait_until(7000.0);
+        reset = 1'b1;
+        code = 3'd3;
+        col = 1.8;
+        wait_until(7000.0);
+        expect_out("gain 2 in reset", vref + offset2_v);
+        wait_until(7200.0);
+        reset = 1'b0;
+        wait_until(7300.0);
+        col = 1.7;
+        wait_until(7300.0 + tau2_ns);
+        expect_out("gain 2, one tau after 100 mV", vref + offset2_v + 2.0 * 0.1 * (1.0 - $exp(-1.0)));
+        wait_until(7300.0 + 10.0 * tau2_ns);
+        expect_out("gain 2, ten tau after 100 mV", vref + offset2_v + 2.0 * 0.1 * (1.0 - $exp(-10.0)));
+
+        // gain 1, 120 mV of column fall
+        wait_until(8000.0);
+        reset = 1'b1;
+        code = 3'd7;
+        col = 1.8;
+        wait_until(8200.0);
+        reset = 1'b0;
+        wait_until(8300.0);
+        col = 1.68;
+        wait_until(8300.0 + tau1_ns);
+        expect_out("gain 1, one tau after 120 mV", vref + offset1_v + 0.12 * (1.0 - $exp(-1.0)));
+        wait_until(8300.0 + 10.0 * tau1_ns);
+        expect_out("gain 1, ten tau after 120 mV", vref + offset1_v + 0.12 * (1.0 - $exp(-10.0)));
 
         if (failures > 0)
             $fatal(1, "armreadout_test: %0d of %0d checks failed", failures, checks);
