@@ -14,11 +14,25 @@ namespace eval model_bench {
     variable sample 2.7e-6
     variable edge 2e-9
 
-    # floating-diffusion levels, whose fall reaches the column at about 0.85
-    variable fd_reset 2.6
-    variable fd_gain {2.541 2.305}
-    variable fd_step 2.305
-    variable fd_ramp {2.6 2.556 2.512 2.468 2.424 2.38 2.336 2.292 2.248}
+    # gain code and its floating-diffusion levels, set by use_mode
+    variable code
+    variable gain_nominal
+    variable step_out
+    variable fd_reset
+    variable fd_gain
+    variable fd_step_level
+    variable fd_ramp
+    variable gain_spread_min
+
+    # the modes as benches/parts/gain_code.spice draws them
+    variable code_default 1
+    variable follower_gain 0.8475
+
+    # levels as shares of the mode's floating-diffusion step, each rounded to 1 mV
+    variable gain_row_shares {0.2 1.0}
+    variable ramp_pitch_share 0.15
+    variable ramp_rows 9
+    variable spread_share 0.4
     variable level_separation 0.005
 
     variable step_tolerance 0.2
@@ -30,21 +44,78 @@ namespace eval model_bench {
     variable fit_points_min 20
     variable slope_window 10e-9
 
-    variable gain_spread_min 0.1
     variable autozero_tolerance 0.05
     variable vectors {v(col) v(vref) v(reset) v(out) v(xdut.x)}
     variable samples_min 10
+}
+
+# modes
+
+# the gain code of a sign-off row, an integer from 0 to 7 that signoff may print as 3.0
+proc model_bench::read_code {text} {
+    set text [string trim $text]
+    if {![regexp {^([0-9]+)(\.0*)?$} $text -> digits] || [scan $digits %d] > 7} {
+        error "gain code '$text' is not one of 0 to 7"
+    }
+    return [scan $digits %d]
+}
+
+proc model_bench::code_from_env {} {
+    variable code_default
+    if {![info exists ::env(SIGNOFF_CODE)]} {
+        return $code_default
+    }
+    return [read_code $::env(SIGNOFF_CODE)]
+}
+
+proc model_bench::millivolts {value} {
+    return [format %.10g [expr {round($value * 1e3) / 1e3}]]
+}
+
+# Gain, test step and floating-diffusion levels of a code. The ramp's pitch is rounded before
+# the levels are laid out, which keeps code 1 on the 44 mV grid of the locked model row.
+proc model_bench::use_mode {mode} {
+    variable code
+    variable gain_nominal
+    variable step_out
+    variable fd_reset
+    variable fd_gain
+    variable fd_step_level
+    variable fd_ramp
+    variable gain_spread_min
+    variable follower_gain
+    variable gain_row_shares
+    variable ramp_pitch_share
+    variable ramp_rows
+    variable spread_share
+
+    set code [read_code $mode]
+    set gain_nominal [expr {8.0 / (1 + $code)}]
+    set step_out [expr {$gain_nominal < 1.5 ? 0.6 : 1.0}]
+    set fd_reset [expr {$gain_nominal < 3 ? 2.9 : 2.6}]
+    set fall [expr {$step_out / ($gain_nominal * $follower_gain)}]
+
+    set fd_gain [lmap share $gain_row_shares {millivolts [expr {$fd_reset - $share * $fall}]}]
+    set fd_step_level [millivolts [expr {$fd_reset - $fall}]]
+    set pitch [millivolts [expr {$ramp_pitch_share * $fall}]]
+    set fd_ramp {}
+    for {set k 0} {$k < $ramp_rows} {incr k} {
+        lappend fd_ramp [millivolts [expr {$fd_reset - $k * $pitch}]]
+    }
+    set gain_spread_min [expr {$spread_share * $step_out / $gain_nominal}]
+    return [dict create code $code gain $gain_nominal step_out $step_out fd_reset $fd_reset \
+        fd_gain $fd_gain fd_step_level $fd_step_level fd_ramp $fd_ramp]
 }
 
 # levels
 
 proc model_bench::check_levels {} {
     variable fd_gain
-    variable fd_step
+    variable fd_step_level
     variable fd_ramp
     variable level_separation
     foreach ramp_level $fd_ramp {
-        foreach block_level [concat $fd_gain [list $fd_step]] {
+        foreach block_level [concat $fd_gain [list $fd_step_level]] {
             if {abs($ramp_level - $block_level) < $level_separation} {
                 error "ramp level $ramp_level V lies within [expr {$level_separation * 1e3}] mV of block-run level $block_level V"
             }
@@ -112,6 +183,7 @@ proc model_bench::row_waveforms {levels sample_switching} {
 proc model_bench::deck {title levels sample_switching stop record} {
     variable root
     variable vectors
+    variable code
     set waveforms [row_waveforms $levels $sample_switching]
     set parts [lsort [glob -nocomplain [file join $root benches parts *.spice]]]
     if {[llength $parts] == 0} {
@@ -120,7 +192,7 @@ proc model_bench::deck {title levels sample_switching stop record} {
 
     set lines [list "armreadout model bench, $title" ""]
     lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" ""
-    lappend lines [top_level [file join $root spice armreadout.spice]] ""
+    lappend lines [top_level [file join $root spice armreadout.spice]] "" ".param code=$code"
     foreach part $parts {
         lappend lines ".include $part"
     }
@@ -140,7 +212,10 @@ proc model_bench::deck {title levels sample_switching stop record} {
         "vfd fd_drive 0 [dict get $waveforms fd]" \
         "" \
         "xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings" \
-        "xdut vdd vss col vref reset out armreadout" \
+        "* feedback bank code" \
+        "xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}" \
+        "" \
+        "xdut vdd vss col vref reset cf1 cf2 cf4 out armreadout" \
         "xnext vdd vss out sample held next_stage" \
         "" \
         ".control" \
@@ -297,15 +372,17 @@ proc model_bench::sampling_instants {rows} {
 # parameters
 
 # gain through two rows, offset as the intercept at dvcol = 0
-proc model_bench::fit_gain {samples} {
-    variable gain_spread_min
+proc model_bench::fit_gain {samples {spread_min {}}} {
+    if {$spread_min eq ""} {
+        set spread_min $model_bench::gain_spread_min
+    }
     if {[llength $samples] != 2} {
         error "the gain needs two rows, got [llength $samples]"
     }
     lassign $samples first second
     set spread [expr {[dict get $second dvcol] - [dict get $first dvcol]}]
-    if {abs($spread) < $gain_spread_min} {
-        error [format "the two rows' column steps lie %.1f mV apart, under %.0f mV" [expr {abs($spread) * 1e3}] [expr {$gain_spread_min * 1e3}]]
+    if {abs($spread) < $spread_min} {
+        error [format "the two rows' column steps lie %.1f mV apart, under %.0f mV" [expr {abs($spread) * 1e3}] [expr {$spread_min * 1e3}]]
     }
     set gain [expr {([dict get $second out] - [dict get $first out]) / $spread}]
     if {!($gain > 0.0)} {
@@ -318,13 +395,13 @@ proc model_bench::fit_gain {samples} {
     return [dict create gain $gain offset_v [expr {([lindex $offsets 0] + [lindex $offsets 1]) / 2.0}]]
 }
 
-# tau and the slew rate of the 1 V step. The column still drifts in the tail, so out is compared
+# tau and the slew rate of the mode's test step (1 V, or 0.6 V at gain 1). The column still drifts in the tail, so out is compared
 # with the level that the column asks for at each instant, not with its final value, and tau is
 # the least-squares ratio of that distance to the slope of out, from 10% of the step to where out
 # first comes within 0.2% of that level, so that a droop after settling is no part of tau. The
 # slew rate is the steepest 10 ns slope before the tail. Where the step does not slew, it is
 # only a lower bound.
-proc model_bench::fit_step {record threshold gain offset_v} {
+proc model_bench::fit_step {record threshold gain offset_v {nominal 1.0}} {
     variable transfer
     variable step_tolerance
     variable tail_top
@@ -333,12 +410,12 @@ proc model_bench::fit_step {record threshold gain offset_v} {
     variable fit_points_min
     variable slope_window
 
-    # The column bench's checks of a 1 V step held 4.5 us, with 20% in place of its 5%. The
+    # The column bench's checks of the test step held 4.5 us, with 20% in place of its 5%. The
     # settling row holds the step to 5%, while tau needs only a tail to fit, so a column whose
-    # output falls short of 1.8 V is still judged on its ramp.
+    # output falls short of its full step is still judged on its ramp.
     set times [dict get $record time]
     set outs [dict get $record v(out)]
-    set settling [settle::measure $times $outs $step_tolerance]
+    set settling [settle::measure $times $outs $step_tolerance $nominal]
     set step [dict get $settling step_v]
     set final [dict get $settling final_v]
     set end [lindex $times end]
@@ -524,9 +601,13 @@ proc model_bench::write_samples {path samples} {
 }
 
 proc model_bench::main {argv} {
+    variable code
+    variable gain_nominal
+    variable step_out
     variable fd_gain
-    variable fd_step
+    variable fd_step_level
     variable fd_ramp
+    variable gain_spread_min
     variable row
     variable transfer
     variable vectors
@@ -538,6 +619,7 @@ proc model_bench::main {argv} {
     }
     set directory $::env(SIGNOFF_DIR)
     set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    use_mode [code_from_env]
     check_levels
     write_spiceinit $directory
 
@@ -551,15 +633,16 @@ proc model_bench::main {argv} {
     foreach t [sampling_instants $gain_rows] {
         lappend samples [sample_at $record $threshold $t]
     }
-    set fit [fit_gain $samples]
+    set fit [fit_gain $samples $gain_spread_min]
 
     set path [run_ngspice $directory model_step \
-        [deck "1 V step" [list $fd_step] 0 [expr {$transfer + $settle::hold}] model_step.dat]]
+        [deck [format "%g V step" $step_out] [list $fd_step_level] 0 [expr {$transfer + $settle::hold}] model_step.dat]]
     set record [read_record $path $vectors]
     check_autozero $record 1
-    set step [fit_step $record $threshold [dict get $fit gain] [dict get $fit offset_v]]
+    set step [fit_step $record $threshold [dict get $fit gain] [dict get $fit offset_v] $step_out]
 
     set parameters [dict create \
+        code $code \
         gain [dict get $fit gain] \
         tau_ns [expr {[dict get $step tau_s] * 1e9}] \
         offset_mv [expr {[dict get $fit offset_v] * 1e3}] \
@@ -590,8 +673,10 @@ proc model_bench::main {argv} {
     puts [format "tau_ns = %.3f" [dict get $parameters tau_ns]]
     puts [format "slew_v_per_us = %.3f" [dict get $parameters slew_v_per_us]]
     puts [format "error_mv = %.4f" $error_mv]
-    puts [format "error_mv is the real-number model in Verilator against the transistors, worst of %d sampling instants, at a column step of %.4f V" \
-        [llength $samples] [lindex $samples $worst_index 1]]
+    puts [format "error_mv is the real-number model in Verilator against the transistors at code %d (gain %.4g), worst of %d sampling instants, at a column step of %.4f V" \
+        $code $gain_nominal [llength $samples] [lindex $samples $worst_index 1]]
 }
+
+model_bench::use_mode $model_bench::code_default
 
 cli::run model_bench [info script]

@@ -238,12 +238,52 @@ proc pwl_values {line parameters} {
     return $values
 }
 
+# parameters of a deck's .param lines as ngspice evaluates them, printed to twelve digits
+proc spice_parameters {lines names} {
+    set deck [list "parameters" {*}$lines]
+    foreach name $names {
+        lappend deck ".csparam $name={$name}"
+    }
+    lappend deck "vdummy dummy 0 0" "rdummy dummy 0 1" ".control" "set numdgt=12" "op"
+    foreach name $names {
+        lappend deck "print $name"
+    }
+    lappend deck ".endc" ".end"
+    set path [scratch_file parameters_[incr ::parameter_decks].sp [join $deck \n]\n]
+    set output [exec sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh $::scratch $path]
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+            error "ngspice printed no $name for $path"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+set parameter_decks 0
+
+# the gain bench's .param lines and its include of the gain code part, at another code if asked
+proc gain_bench_parameters {text code names} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {$line eq ".param code=1"} {
+            lappend lines ".param code=$code"
+        } elseif {[regexp {^\.param } $line]} {
+            lappend lines $line
+        } elseif {$line eq ".include benches/parts/gain_code.spice"} {
+            lappend lines ".include [file join $::root benches parts gain_code.spice]"
+        }
+    }
+    if {[lsearch -exact $lines ".param code=$code"] < 0} {
+        error "the gain bench sets no .param code=1"
+    }
+    return [spice_parameters $lines $names]
+}
+
 test model-rows-as-gain-bench {two rows at the gain bench's levels draw its reset, sampling and pixel waveforms} -body {
     set text [cli::read_text [file join $::root benches gain.sp] "gain bench"]
-    regexp -line {^\.param (.*)$} $text -> assignments
     set parameters {}
-    foreach assignment $assignments {
-        lassign [split $assignment =] name value
+    dict for {name value} [gain_bench_parameters $text 1 {fd_reset fd_small fd_large}] {
         lappend parameters "{$name}" $value
     }
     set waveforms [model_bench::row_waveforms [list [string map $parameters {{fd_small}}] [string map $parameters {{fd_large}}]] 1]
@@ -264,6 +304,105 @@ test model-rows-as-gain-bench {two rows at the gain bench's levels draw its rese
     }
     set result
 } -result {vreset 1 vsample 1 vfd 1}
+
+test model-modes-as-gain-bench {each code's gain, test step and levels are the gain bench's, the levels to the mV} -body {
+    set text [cli::read_text [file join $::root benches gain.sp] "gain bench"]
+    set result {}
+    for {set code 0} {$code < 8} {incr code} {
+        set bench [gain_bench_parameters $text $code {gain_nominal step_out fd_reset fd_small fd_large}]
+        set mode [model_bench::use_mode $code]
+        set same [expr {abs([dict get $mode gain] - [dict get $bench gain_nominal]) < 1e-9
+            && abs([dict get $mode step_out] - [dict get $bench step_out]) < 1e-9
+            && abs([dict get $mode fd_reset] - [dict get $bench fd_reset]) < 1e-9
+            && abs([lindex [dict get $mode fd_gain] 0] - [dict get $bench fd_small]) <= 0.5e-3
+            && abs([lindex [dict get $mode fd_gain] 1] - [dict get $bench fd_large]) <= 0.5e-3
+            && abs([dict get $mode fd_step_level] - [dict get $bench fd_large]) <= 0.5e-3}]
+        lappend result $code $same
+    }
+    set result
+} -cleanup {
+    model_bench::use_mode 1
+} -result {0 1 1 1 2 1 3 1 4 1 5 1 6 1 7 1}
+
+# modes
+
+proc with_code {code body} {
+    set kept [array get ::env SIGNOFF_CODE]
+    unset -nocomplain ::env(SIGNOFF_CODE)
+    if {$code ne "unset"} {
+        set ::env(SIGNOFF_CODE) $code
+    }
+    set status [catch {uplevel 1 $body} result]
+    unset -nocomplain ::env(SIGNOFF_CODE)
+    array set ::env $kept
+    return -code $status $result
+}
+
+test model-code-from-env {codes 7, 0 and 3.0 from the environment, and gain 4 when it is unset} -body {
+    set result {}
+    foreach code {7 0 3.0 unset} {
+        set mode [with_code $code {model_bench::use_mode [model_bench::code_from_env]}]
+        lappend result [dict get $mode code] [format %.4g [dict get $mode gain]] [dict get $mode step_out] [dict get $mode fd_reset]
+    }
+    set result
+} -cleanup {
+    model_bench::use_mode 1
+} -result {7 1 0.6 2.9 0 8 1.0 2.6 3 2 1.0 2.9 1 4 1.0 2.6}
+
+test model-code-gain-1-levels {gain 1 lays its ramp from 2.9 V in steps of 106 mV, clear of its block runs} -body {
+    model_bench::use_mode 7
+    list $model_bench::fd_gain $model_bench::fd_step_level $model_bench::fd_ramp [model_bench::check_levels]
+} -cleanup {
+    model_bench::use_mode 1
+} -result {{2.758 2.192} 2.192 {2.9 2.794 2.688 2.582 2.476 2.37 2.264 2.158 2.052} {}}
+
+test model-code-code-1-levels {gain 4 keeps the levels of the locked model row} -body {
+    model_bench::use_mode 1
+    list $model_bench::fd_gain $model_bench::fd_step_level $model_bench::fd_ramp $model_bench::gain_spread_min
+} -result {{2.541 2.305} 2.305 {2.6 2.556 2.512 2.468 2.424 2.38 2.336 2.292 2.248} 0.1}
+
+test model-code-garbled {a garbled or out-of-range code fails} -body {
+    lmap code {8 -1 2.5 x "" 1e0 07x} {
+        catch {with_code $code {model_bench::code_from_env}} message
+        set message
+    }
+} -cleanup {
+    model_bench::use_mode 1
+} -result {{gain code '8' is not one of 0 to 7} {gain code '-1' is not one of 0 to 7} {gain code '2.5' is not one of 0 to 7} {gain code 'x' is not one of 0 to 7} {gain code '' is not one of 0 to 7} {gain code '1e0' is not one of 0 to 7} {gain code '07x' is not one of 0 to 7}}
+
+test model-deck-mode {a deck at gain 1 sets its code, drives cf1, cf2 and cf4 from the gain code part and starts at 2.9 V} -body {
+    model_bench::use_mode 7
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+    set text [model_bench::deck "gain rows" $model_bench::fd_gain 1 6e-6 model_gain.dat]
+    list [regexp -line {^\.param code=7$} $text] \
+        [regexp -line {^xcode supply vss cf1 cf2 cf4 gain_code first=\{code_first\} next=\{code\} } $text] \
+        [regexp -line {^xdut vdd vss col vref reset cf1 cf2 cf4 out armreadout$} $text] \
+        [regexp -line {^vfd fd_drive 0 pwl\(0 2\.9 1\.2e-06 2\.9 1\.25e-06 2\.758 } $text] \
+        [expr {[string first ".param code=7" $text] < [string first "gain_code.spice" $text]}]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    model_bench::use_mode 1
+} -result {1 1 1 1 1}
+
+# a 0.6 V step at gain 1, its column falling 0.6 V, that settles with 70 ns
+set gain_1_step {t {
+    set s [expr {$t - 1.2e-6}]
+    set out [expr {0.802 + [lagged_rise $s 0.6 70e-9 20e-9]}]
+    list [expr {$s > 0 ? 1.0 : 1.6}] 0.8 [expr {$t < 1e-6 ? 3.3 : 0.0}] $out 0.8
+}}
+
+test model-step-gain-1 {a 0.6 V step is judged against 0.6 V, and fails against 1 V} -body {
+    set record [synthetic_record 5.7e-6 1e-9 $gain_1_step]
+    set result [model_bench::fit_step $record 1.65 1.0 0.002 0.6]
+    list [expr {abs([dict get $result tau_s] / 70e-9 - 1.0) < 0.005}] [expr {abs([dict get $result step_v] - 0.6) < 1e-3}] \
+        [catch {model_bench::fit_step $record 1.65 1.0 0.002} message] $message
+} -match glob -result {1 1 1 {output step of 0.6* V is not 1.0 V within 20%}}
+
+test model-gain-8 {two rows on a line of slope 8, 100 mV apart, pass at gain 8's spread} -body {
+    set fit [model_bench::fit_gain {{dvcol 0.025 out 1.002 vref 0.8} {dvcol 0.125 out 1.802 vref 0.8}} 0.05]
+    list [expr {abs([dict get $fit gain] - 8.0) < 1e-9}] [expr {abs([dict get $fit offset_v] - 0.002) < 1e-9}]
+} -result {1 1}
 
 test model-top-level {the top level loses its includes of the schematic netlists} -body {
     set text [model_bench::top_level [file join $::root spice armreadout.spice]]
@@ -411,10 +550,13 @@ test model-build-native {a build compiled with -march=native fails} -body {
 
 # the whole command, with ngspice stood in for
 
-proc run_bench {ngspice} {
+proc run_bench {ngspice {code {}}} {
     set run [file join $::scratch run_[incr ::run_count]]
     file mkdir $run
     set kept [array get ::env SIGNOFF_*]
+    if {$code ne ""} {
+        set ::env(SIGNOFF_CODE) $code
+    }
     set ::env(SIGNOFF_DIR) $run
     set ::env(SIGNOFF_HEADER) [scratch_file header.spice ".param vdd=3.3\n"]
     set ::env(SIGNOFF_NETLIST) [scratch_file cells.spice "* no cells\n"]
@@ -442,6 +584,10 @@ name=$(sed -n 's/^wrdata \([^ ]*\).*/\1/p' "$2")
 printf ' time v(col) v(vref) v(reset) v(out) v(xdut.x)\n 0 1.6 0.8 3.3 0.8 0.8\n 1e-9 garbled\n' > "$name"
 exit 0}
 } -result {1 0}
+
+test model-bench-code-out-of-range {a code of 8 stops the bench before any run, with no figure} -body {
+    list {*}[run_bench {touch "$(dirname "$2")/ran"; exit 0} 8] [file exists [file join $::scratch run_$::run_count ran]]
+} -result {1 0 0}
 
 test model-bench-no-run-folder {the bench outside a signoff run fails} -body {
     set kept [array get ::env SIGNOFF_*]
