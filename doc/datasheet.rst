@@ -253,11 +253,37 @@ The plots are drawn by ``make plots`` (scripts/plots.tcl and the gnuplot scripts
 Real-number model
 -----------------
 
-model/armreadout.sv is a real-number SystemVerilog model of the column for system simulations, for example of a whole row of columns ahead of a column converter. Its ports are col, vref and reset, and out, with col, vref and out of type real in volts. While reset is high, out sits at vref + offset and the model tracks col. When reset falls it holds the column level, and out then approaches
+model/armreadout.sv is a real-number SystemVerilog model of the column for system simulations, for example of a whole row of columns ahead of a column converter. While reset is high, out sits at vref + offset and the model tracks col. When reset falls it holds the column level, and out then approaches
 
    vref + offset + gain x (held column level - col)
 
-with the settling constant tau, slewing first at the slew rate where the distance is more than slew x tau. It runs in Verilator (``verilator --binary --timing``), and its own testbench (model/armreadout_test.sv, run by ``make test``) checks a step of known answer, a slewing step and a reset in mid-row.
+with the settling constant tau, slewing first at the slew rate where the distance is more than slew x tau. It runs in Verilator (``verilator --binary --timing``), and its own testbench (model/armreadout_test.sv, run by ``make test``) checks a step of known answer, a slewing step, a reset in mid-row, and steps at gains 2 and 1 with their own tau and offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - col
+     - real input
+     - column voltage (V)
+   * - vref
+     - real input
+     - reference (V)
+   * - reset
+     - logic input
+     - autozero while high
+   * - cf1, cf2, cf4
+     - logic inputs
+     - gain code, code = cf1 + 2 cf2 + 4 cf4 and gain 8/(1 + code)
+   * - out
+     - real output
+     - output (V)
+
+The parameters gain, tau_ns, offset_mv and slew_v_per_us are tables of eight entries, one for each code, and the code on cf1, cf2 and cf4 selects the entry in use. The defaults are the nominal gains, 70 ns, 0 mV and 20 V/us. The code is meant to change only during reset, as in the transistors. A change in hold only moves the model's goal, while the transistors move the charge of the feedback bank.
+
+The figures below are at gain 4, from the release run named above.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +326,8 @@ with the settling constant tau, slewing first at the slew rate where the distanc
      - 0.1056
 
 The parameters come from block runs that the model testbench makes at each corner through the signed-off netlists, the OTA and rz_bias extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient, drives the model with that run's own column voltage, vref and reset, and gives error_mv as the worst difference of the two outputs at the nine sampling instants. The model follows the settled output, not the transient: during the large rows it differs from the transistors by up to about 23 mV, and by less than 0.05 mV from 0.5 us after the transfer edge.
+
+The testbench takes the gain code from the sign-off row (SIGNOFF_CODE, code 1 when unset) and makes the same three runs at that code, with the levels scaled to the mode as in benches/parts/gain_code.spice. The floating-diffusion reset is 2.9 V for gains under 4, the step run falls by the mode's test step (0.6 V at out for gains under 1.5, 1 V otherwise), the gain rows fall by 0.2 and 1 times that step, and the ramp falls in eight equal steps to 1.2 times it, every level rounded to 1 mV. At code 1 these are the levels given above. The project row model_modes runs gains 8, 2 and 1 at tt.
 
 Replica bias against a fixed gate
 ---------------------------------
