@@ -35,6 +35,10 @@ iprobe vss ota_out dc 0 ac 0
 * with Cf puts a pole near 0.6 kHz, far below the crossover. noisy=0 keeps it out of noise runs.
 raid out x 1g noisy=0
 
+* newton's starting point only: the loop's own point, which the aid holds x to. From ngspice's
+* default start the operating point of the extracted ota failed to converge at ss_cold.
+.nodeset v(x)=0.8 v(out)=0.8 v(ota_out)=0.8
+
 xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
 xnext vdd vss out sample held next_stage
 

@@ -163,3 +163,23 @@ First model slips missed their mark
 The planted slip for the model row must move error_mv. A feedback unit Cf2 drawn as an NMOS gate capacitor changed the gain so much that the 1 V step of the model testbench read 1.416 V, and the testbench gave no figure (signoff sim, bench model, tt, on a patched copy). The half-size dummy of the reset gate with its gate on out instead of reset_b moved error_mv only to 2.012 mV at ff_cold (the same, ff_cold). The reset gate's PMOS with its gate on x was kept, but the testbench then refused to fit tau, because out droops after it has settled and crosses the level that the column asks for. tau is now fitted only up to where out first comes within 0.2% of that level, which left tt at 65.191 ns and error_mv at 0.007 mV on the product, and gave 164.65 mV under the slip (signoff sim, bench model, tt, each on a copy).
 
 The first sign-off run with this slip still did not count it as caught (``signoff run signoff/armreadout.toml --release`` at commit b51dabf, SIGNOFF FAIL on faults). At ss_hot the slip held out near 1.72 V, so the model testbench's 1 V step read 0.920 V and failed the 5% check that it took from the column testbench. That run gave no figure, and signoff counts a row with a run that gave no value as unmeasured, not as failed. The model testbench now accepts a step within 20% of 1 V, since tau needs only a tail to fit and the settling row still holds the step to 5%. The slip then gave error_mv of 164.65, 170.03, 130.27 and 157.59 mV at tt, ss_hot, ss_cold and ff_cold (signoff sim, bench model, on a patched copy), and the product's figures did not move.
+
+Gain 2 fell short of its step at ss_hot
+---------------------------------------
+
+The first column runs of the gain modes took the floating-diffusion fall of each mode from the follower's gain of 0.8475, which holds over the 0.3 V falls of gains 8 and 4. Over the 0.59 V fall of gain 2 the follower's gain dropped to 0.80 at ss_hot, so the column fell by 0.474 V, the output step read 0.949 V and the settling check refused the run (signoff sim of the column testbench at ss_hot, code 3, on the schematic, after commit 2ccf951). Gains 2 and 1 now take 0.83 for the fall, and their steps read 0.970 to 1.035 V and 0.585 to 0.621 V over the locked corners (the same testbench at commit 4b3c7b2).
+
+The bank's PMOS junctions leaked into x
+---------------------------------------
+
+With the bank in place, the noise testbench refused every code at ff_cold and 85 C, because out lay 10.7 to 11.3 mV from x across the 1 Gohm measurement aid (signoff sim of the noise testbench on the schematic, after commit 2ccf951). The p+ junctions of the bank's PMOS switches sit on x in a well at vdd, and at 3.6 V and 85 C they leak about 2 pA each into x. Without the x-side PMOS devices the difference fell to 1.5 mV. They cannot conduct at vref anyway, because body effect holds them off, so they were cut to 0.3 um, and the out-side gates, whose junctions join x when their section is on, to 0.3 um as well. The difference is now 4.2 to 4.7 mV at ff_cold for every code (the same testbench at commit 4b3c7b2). In a row of the sensor 10 pA for 1.7 us on the 125 fF of gain 8 moves out by only 0.14 mV.
+
+The model testbench drew the old top
+------------------------------------
+
+Once the top gained cf1, cf2 and cf4, the model testbench still wrote the five-port armreadout and no gain code, so ngspice stopped with "Too few parameters for subcircuit type armreadout" at every corner (signoff sim of the model bench at tt, on the schematic, after commit 2ccf951). The model testbench now writes the bank's code and the new top, and at code 1 its decks are otherwise the same as before.
+
+The redrawn OTA's implants reached its gates
+--------------------------------------------
+
+The first DRC of the OTA drawn as a 20 um strip gave 30 pSD.i, 30 pSD.i1, 15 pSD.j and 15 pSD.j1 errors (signoff run signoff/ota.toml --only drc). With the gate contacts on one side of a row only, the device generator leaves its guard ring 0.25 um from the diffusion on the other side, too close for the PMOS implant to cover the gate edge or for an NMOS ring's implant to stay clear of it. Every ring is now placed with ``set_y_to_guard 0.7``, as MZ's already was, and the same check found no error.
