@@ -46,7 +46,7 @@ C {devices/opin.sym} -500 -230 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -500 -200 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -500 -170 0 0 {name=p7 lab=vrz}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M5
-w=50u
+w=37.5u
 l=1u
 ng=5
 m=1
@@ -102,9 +102,9 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=MZ
-w=2.4u
+w=2.1u
 l=1u
-ng=8
+ng=7
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -112,7 +112,7 @@ spiceprefix=X
 C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CC
 model=cap_cmim
 w=18e-6
-l=73.96e-6
+l=55.47e-6
 m=1
 spiceprefix=X
 }
@@ -150,8 +150,8 @@ C {devices/lab_pin.sym} 420 -100 0 0 {name=l31 lab=n1}
 C {devices/lab_pin.sym} 440 -150 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 800 -200 0 0 {name=l33 lab=miller}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l34 lab=out}
-T {50 uA tail, five vbp units} 70 -325 0 0 0.2 0.2 {}
-T {gm 180 uS at 25 uA, gain 8 crosses 1.1 MHz hot} -150 -195 0 0 0.2 0.2 {}
+T {37.5 uA tail, five 7.5u fingers off the vbp diode} 70 -325 0 0 0.2 0.2 {}
+T {gm1 near 155 uS at 18.75 uA with cc 1.5 pF, gain 8 crosses 1.1 MHz hot} -150 -195 0 0 0.2 0.2 {}
 T {well tied to tail, no body effect,} -150 -175 0 0 0.2 0.2 {}
 T {tail keeps 1 V at 3.0 V and vref 0.8 V} -150 -155 0 0 0.2 0.2 {}
 T {matched to m1} 250 -175 0 0 0.2 0.2 {}
@@ -161,7 +161,7 @@ T {matched to m3} 250 25 0 0 0.2 0.2 {}
 T {gm6 350 uS at 35 uA, its pole sits on} 650 25 0 0 0.2 0.2 {}
 T {the replica-set zero, 3u fingers like m6r} 650 45 0 0 0.2 0.2 {}
 T {35 uA, seven half vbp units} 650 -325 0 0 0.2 0.2 {}
-T {8 fingers of mzr set rz = 2/gm6,} 450 -195 0 0 0.2 0.2 {}
+T {7 fingers of mzr set rz = 2.3/gm6,} 450 -195 0 0 0.2 0.2 {}
 T {k = 1 + cl/cc puts the zero on p2 in reset} 450 -175 0 0 0.2 0.2 {}
-T {2 pF halves ota thermal noise, bottom plate on out} 830 -165 0 0 0.2 0.2 {}
-T {18u x 73.96u fits the 20 um column, same c as 36.5u square} 830 -145 0 0 0.2 0.2 {}
+T {1.5 pF, as small as the gain 4 noise allows, bottom plate on out} 830 -165 0 0 0.2 0.2 {}
+T {18u x 55.47u fits the 20 um column} 830 -145 0 0 0.2 0.2 {}

@@ -142,9 +142,9 @@ set vbp_x 1.875
 set inp_x 3.1
 set inn_x 4.0
 
-# miller capacitor, 2 pF, bottom plate on out. one tall plate keeps metal5 under the 30 um slit width.
+# miller capacitor, 1.5 pF, bottom plate on out. one tall plate keeps metal5 under the 30 um slit width.
 set cap_w 18.0
-set cap_l 73.96
+set cap_l 55.47
 box values 0 0 0 0
 magic::gencell sg13g2::cap_cmim cc w $cap_w l $cap_l wmax $cap_w lmax $cap_l doports 0
 set plate_top [expr {$cap_l + 1.2}]
@@ -166,23 +166,23 @@ rect m4 [expr {$out_x - 0.3}] [expr {$out_low - 0.3}] [expr {$out_x + 0.3}] [exp
 via 4 $out_x $out_low
 via 3 $out_x $out_low
 
-# nulling device: dummy, eight mz fingers, dummy. the contacts of the 0.3 um strips alone are
+# nulling device: dummy, seven mz fingers, dummy. the contacts of the 0.3 um strips alone are
 # under the metal1 area rule, so each strip's metal1 is drawn on to the right.
-set top [device mz sg13_hv_nmos $cx [expr {$y2 + 1.0}] 0.3 1 10]
-foreach i [every 0 10 1] {
+set top [device mz sg13_hv_nmos $cx [expr {$y2 + 1.0}] 0.3 1 9]
+foreach i [every 0 9 1] {
     set y [strip mz $i]
     rect m1 [expr {[diffusion mz -1] + 0.045}] [expr {$y - 0.15}] [expr {[diffusion mz 1] + 0.3}] [expr {$y + 0.15}]
 }
-taps mz {0 1 3 5 7 9 10} $tail_x
-taps mz {2 4 6 8} $n1_x
-gates mz [every 1 8 1] [pad mz]
+taps mz {0 1 3 5 7} $tail_x
+taps mz {2 4 6 8 9} $n1_x
+gates mz [every 1 7 1] [pad mz]
 dummy mz 0 0
-dummy mz 9 10
+dummy mz 8 9
 ring_tap mz [gate mz 0] $rail_x
-set miller_top [strip mz 10]
+set miller_top [strip mz 7]
 set vss_low [gate mz 0]
 set n1_low [strip mz 2]
-set vrz_y [list [gate mz 1] [gate mz 8]]
+set vrz_y [list [gate mz 1] [gate mz 7]]
 
 # second stage: dummy, seven m6 fingers, dummy
 set top [device m6 sg13_hv_nmos $cx [expr {$top + 1.5}] 3 1 9]
@@ -226,8 +226,8 @@ set tail_low [strip pair 0]
 set mirror_top [strip pair 16]
 set n1_top [strip pair 14]
 
-# tail, five 10 um fingers. the pair's well and this one's are on different nets, hence the gap.
-set top [device m5 sg13_hv_pmos $cx [expr {$top + 3.2}] 10 1 5]
+# tail, five 7.5 um fingers. the pair's well and this one's are on different nets, hence the gap.
+set top [device m5 sg13_hv_pmos $cx [expr {$top + 3.2}] 7.5 1 5]
 taps m5 {0 2 4} $rail_x
 taps m5 {1 3 5} $tail_x
 gates m5 [every 0 4 1] $vbp_x
