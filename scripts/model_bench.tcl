@@ -27,6 +27,7 @@ namespace eval model_bench {
     # the modes as benches/parts/gain_code.spice draws them
     variable code_default 1
     variable follower_gain 0.8475
+    variable follower_gain_large_fall 0.83
 
     # levels as shares of the mode's floating-diffusion step, each rounded to 1 mV
     variable gain_row_shares {0.2 1.0}
@@ -84,6 +85,7 @@ proc model_bench::use_mode {mode} {
     variable fd_ramp
     variable gain_spread_min
     variable follower_gain
+    variable follower_gain_large_fall
     variable gain_row_shares
     variable ramp_pitch_share
     variable ramp_rows
@@ -93,7 +95,8 @@ proc model_bench::use_mode {mode} {
     set gain_nominal [expr {8.0 / (1 + $code)}]
     set step_out [expr {$gain_nominal < 1.5 ? 0.6 : 1.0}]
     set fd_reset [expr {$gain_nominal < 3 ? 2.9 : 2.6}]
-    set fall [expr {$step_out / ($gain_nominal * $follower_gain)}]
+    set follower [expr {$gain_nominal < 3 ? $follower_gain_large_fall : $follower_gain}]
+    set fall [expr {$step_out / ($gain_nominal * $follower)}]
 
     set fd_gain [lmap share $gain_row_shares {millivolts [expr {$fd_reset - $share * $fall}]}]
     set fd_step_level [millivolts [expr {$fd_reset - $fall}]]

@@ -349,12 +349,12 @@ test model-code-from-env {codes 7, 0 and 3.0 from the environment, and gain 4 wh
     model_bench::use_mode 1
 } -result {7 1 0.6 2.9 0 8 1.0 2.6 3 2 1.0 2.9 1 4 1.0 2.6}
 
-test model-code-gain-1-levels {gain 1 lays its ramp from 2.9 V in steps of 106 mV, clear of its block runs} -body {
+test model-code-gain-1-levels {gain 1 lays its ramp from 2.9 V in steps of 108 mV, clear of its block runs} -body {
     model_bench::use_mode 7
     list $model_bench::fd_gain $model_bench::fd_step_level $model_bench::fd_ramp [model_bench::check_levels]
 } -cleanup {
     model_bench::use_mode 1
-} -result {{2.758 2.192} 2.192 {2.9 2.794 2.688 2.582 2.476 2.37 2.264 2.158 2.052} {}}
+} -result {{2.755 2.177} 2.177 {2.9 2.792 2.684 2.576 2.468 2.36 2.252 2.144 2.036} {}}
 
 test model-code-code-1-levels {gain 4 keeps the levels of the locked model row} -body {
     model_bench::use_mode 1
@@ -378,7 +378,7 @@ test model-deck-mode {a deck at gain 1 sets its code, drives cf1, cf2 and cf4 fr
     list [regexp -line {^\.param code=7$} $text] \
         [regexp -line {^xcode supply vss cf1 cf2 cf4 gain_code first=\{code_first\} next=\{code\} } $text] \
         [regexp -line {^xdut vdd vss col vref reset cf1 cf2 cf4 out armreadout$} $text] \
-        [regexp -line {^vfd fd_drive 0 pwl\(0 2\.9 1\.2e-06 2\.9 1\.25e-06 2\.758 } $text] \
+        [regexp -line {^vfd fd_drive 0 pwl\(0 2\.9 1\.2e-06 2\.9 1\.25e-06 2\.755 } $text] \
         [expr {[string first ".param code=7" $text] < [string first "gain_code.spice" $text]}]
 } -cleanup {
     unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
