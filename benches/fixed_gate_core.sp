@@ -6,10 +6,10 @@ xota vdd vss vref x ota_out vbp vrz ota
 xcds vdd vss col x out reset cf1 cf2 cf4 cds
 xsource vdd vss col vbn vbp column_source
 
-* fixed gate, 10 uA at tt like the rz_bias branch it replaces. The ratio gives the 2.35546 V of
-* vrz_v in signoff sim sweeps/crossings.toml replica --schematic --corner tt at commit 77bd602.
-xrtop vdd vrz vss rppd w=1u l=364.4u
-xrbottom vrz vss vss rppd w=1u l=911u
+* fixed gate, 5 uA at tt like the rz_bias branch it replaces. The ratio gives the 2.0831 V of
+* vrz_v in signoff sim sweeps/crossings.toml replica --schematic --corner tt at commit 2ccf951.
+xrtop vdd vrz vss rppd w=1u l=946u
+xrbottom vrz vss vss rppd w=1u l=1621.3u
 
 * estimated wire loads
 xwire_x x vss cparasitic c=8f
