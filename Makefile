@@ -26,6 +26,14 @@ build/netlists/%.spice: cells/%.sch cells/%.sym xschemrc
 	@rm -f build/netlists/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# bench-only copy of the ota with MZ replaced by a 0 V source (R_Z = 0) for make fixed-gate. It is
+# made from the ota's own netlist, so that it follows every resize of the cell.
+build/benches/ota_shorted.spice: build/netlists/ota.spice
+	@mkdir -p build/benches
+	sed -e '1i * made by make from $<, MZ shorted for make fixed-gate' -e 's/^\.subckt ota /.subckt ota_shorted /' -e 's/^XMZ miller vrz n1 .*/vmz_short miller n1 0/' $< > $@
+	@test "$$(grep -c '^\.subckt ota_shorted ' $@)" = 1 && test "$$(grep -c '^vmz_short miller n1 0$$' $@)" = 1 \
+	  && ! grep -qi '^xmz ' $@ || { echo "$@: MZ of build/netlists/ota.spice not found as expected"; rm -f $@; exit 1; }
+
 layout: setup $(LAYOUTS:%=build/layout/%.gds)
 
 # each script draws its cell and writes build/layout/CELL.gds
