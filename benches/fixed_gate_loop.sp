@@ -1,6 +1,4 @@
-armreadout replica bias against a fixed gate, hold-phase loop gain of each column, broken at the ota output
-
-* make fixed-gate runs this deck with the ota and rz_bias extracted, as the sign-off runs hold_loop
+armreadout replica bias against a fixed gate and R_Z = 0, hold-phase and reset-phase loop gain of each column, broken at the ota output
 
 .include spice/armreadout.spice
 .include benches/fixed_gate_core.sp
@@ -10,6 +8,7 @@ armreadout replica bias against a fixed gate, hold-phase loop gain of each colum
 
 .param code=1
 .include benches/parts/gain_code.spice
+.csparam supply_level={vdd}
 
 * supply, reference and hold-phase levels, each column behind its own surroundings
 vsupply supply 0 {vdd}
@@ -20,10 +19,10 @@ vsel sel_source 0 {vdd}
 vsample sample_source 0 {vdd}
 vfd fd_drive 0 {fd_reset}
 
-* replica-biased column, with ota_out split from out
 * feedback bank code
 xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
 
+* replica-biased column, with ota_out split from out
 xcore_replica vdd_replica vss col_replica vref_replica reset_replica cf1 cf2 cf4 x_replica ota_out_replica out_replica armreadout_core
 vprobe_replica out_replica ota_out_replica dc 0 ac 0
 iprobe_replica vss ota_out_replica dc 0 ac 0
@@ -39,78 +38,100 @@ raid_fixed out_fixed x_fixed 1g noisy=0
 xrig_fixed supply vdd_fixed vss vref_source vref_fixed reset_source reset_fixed sel_source sample_source sample_fixed fd_drive col_fixed surroundings
 xnext_fixed vdd_fixed vss out_fixed sample_fixed held_fixed next_stage
 
+* R_Z = 0 column, the same
+xcore_shorted vdd_shorted vss col_shorted vref_shorted reset_shorted cf1 cf2 cf4 x_shorted ota_out_shorted out_shorted armreadout_shorted_core
+vprobe_shorted out_shorted ota_out_shorted dc 0 ac 0
+iprobe_shorted vss ota_out_shorted dc 0 ac 0
+raid_shorted out_shorted x_shorted 1g noisy=0
+xrig_shorted supply vdd_shorted vss vref_source vref_shorted reset_source reset_shorted sel_source sample_source sample_shorted fd_drive col_shorted surroundings
+xnext_shorted vdd_shorted vss out_shorted sample_shorted held_shorted next_stage
+
 .control
 set num_threads=1
 let unset = 1e30
 
 * no transient operating point, as in the hold-loop bench
 optran 1 1 1 0 10u 0
-op
 
-foreach variant replica fixed
-  let op_out_v = v(out_{$variant})
-  let op_x_v = v(x_{$variant})
-  echo "op_out_{$variant}_v = $&op_out_v"
-  echo "op_x_{$variant}_v = $&op_x_v"
-  let valid_{$variant} = abs(op_out_v - op_x_v) le 10m
-end
+* the hold phase, then the reset phase with reset high. In the reset phase each aid lies across a
+* reset switch of about 0.5 kohm, so the loop is that of the reset-loop bench.
+foreach phase 0 1
+  set label = hold
+  if $phase = 1
+    set label = reset
+    alter vreset dc = $&supply_level
+  end
 
-* the two columns share only ideal sources, so both take their injection in the same run
-alter vprobe_replica acmag=1
-alter vprobe_fixed acmag=1
-alter iprobe_replica acmag=0
-alter iprobe_fixed acmag=0
-ac dec 50 1 1g
-foreach variant replica fixed
-  let tv_{$variant} = -v(ota_out_{$variant})/v(out_{$variant})
-  let stage1_{$variant} = abs(v(xcore_{$variant}.xota.n1)/v(x_{$variant}))
-  let stage2_{$variant} = abs(v(ota_out_{$variant})/v(xcore_{$variant}.xota.n1))
-end
-alter vprobe_replica acmag=0
-alter vprobe_fixed acmag=0
-alter iprobe_replica acmag=1
-alter iprobe_fixed acmag=1
-ac dec 50 1 1g
+  op
+  set op_plot = $curplot
+  foreach variant replica fixed shorted
+    let op_out_v = unset
+    let op_x_v = unset
+    let op_out_v = v(out_{$variant})
+    let op_x_v = v(x_{$variant})
+    echo "{$label}_op_out_{$variant}_v = $&op_out_v"
+    echo "{$label}_op_x_{$variant}_v = $&op_x_v"
+    let valid_{$variant} = op_out_v lt unset and abs(op_out_v - op_x_v) le 10m
+  end
 
-foreach variant replica fixed
-  let valid = op1.valid_{$variant}
-  let iload = -i(vprobe_{$variant})
-  let ti = (1 - iload)/iload
-  let tv = ac1.tv_{$variant}
-  let tloop = (tv*ti - 1)/(tv + ti + 2)
-  let tloop_db = db(tloop)
-  let tloop_deg = 180/pi*cph(tloop)
+  * the columns share only ideal sources, so all three take their injection in the same run
+  foreach variant replica fixed shorted
+    alter vprobe_{$variant} acmag=1
+    alter iprobe_{$variant} acmag=0
+  end
+  ac dec 50 1 1g
+  set voltage_plot = $curplot
+  foreach variant replica fixed shorted
+    let tv_{$variant} = -v(ota_out_{$variant})/v(out_{$variant})
+    let stage1_{$variant} = abs(v(xcore_{$variant}.xota.n1)/v(x_{$variant}))
+    let stage2_{$variant} = abs(v(ota_out_{$variant})/v(xcore_{$variant}.xota.n1))
+  end
+  foreach variant replica fixed shorted
+    alter vprobe_{$variant} acmag=0
+    alter iprobe_{$variant} acmag=1
+  end
+  ac dec 50 1 1g
 
-  let ugf = unset
-  let phase_ugf = unset
-  let phase_start = unset
-  meas ac ugf when tloop_db=0 fall=1
-  meas ac phase_ugf find tloop_deg at=ugf
-  meas ac phase_start find tloop_deg at=1
+  foreach variant replica fixed shorted
+    let valid = {$op_plot}.valid_{$variant}
+    let iload = -i(vprobe_{$variant})
+    let ti = (1 - iload)/iload
+    let tv = {$voltage_plot}.tv_{$variant}
+    let tloop = (tv*ti - 1)/(tv + ti + 2)
+    let tloop_db = db(tloop)
+    let tloop_deg = 180/pi*cph(tloop)
 
-  let stage1_gain = ac1.stage1_{$variant}[0]
-  let stage2_gain = ac1.stage2_{$variant}[0]
-  let a0_db = db(stage1_gain*stage2_gain)
-  echo "stage1_gain_{$variant} = $&stage1_gain"
-  echo "stage2_gain_{$variant} = $&stage2_gain"
-  echo "a0_{$variant}_db = $&a0_db"
+    let ugf = unset
+    let phase_ugf = unset
+    let phase_start = unset
+    meas ac ugf when tloop_db=0 fall=1
+    meas ac phase_ugf find tloop_deg at=ugf
+    meas ac phase_start find tloop_deg at=1
 
-  * each check of the hold-loop bench, for this column alone
-  let crossed = ugf lt unset and phase_ugf lt unset and abs(phase_start) le 45
-  let saturated = stage1_gain ge 20 and stage2_gain ge 20 and a0_db ge 74
-  if valid = 0
-    echo "fixed_gate_loop: $variant column's out too far from x, no loop figures"
-  else
-    if crossed = 0
-      echo "fixed_gate_loop: $variant column has no crossover or the wrong loop sign, no loop figures"
+    let stage1_gain = {$voltage_plot}.stage1_{$variant}[0]
+    let stage2_gain = {$voltage_plot}.stage2_{$variant}[0]
+    let a0_db = db(stage1_gain*stage2_gain)
+    echo "{$label}_stage1_gain_{$variant} = $&stage1_gain"
+    echo "{$label}_stage2_gain_{$variant} = $&stage2_gain"
+    echo "{$label}_a0_{$variant}_db = $&a0_db"
+
+    * each check of the loop benches, for this column alone
+    let crossed = ugf lt unset and phase_ugf lt unset and abs(phase_start) le 45
+    let saturated = stage1_gain ge 20 and stage2_gain ge 20 and a0_db ge 74
+    if valid = 0
+      echo "fixed_gate_loop: $label phase, $variant column has no operating point or out too far from x, no loop figures"
     else
-      if saturated = 0
-        echo "fixed_gate_loop: an ota stage of the $variant column out of saturation, no loop figures"
+      if crossed = 0
+        echo "fixed_gate_loop: $label phase, $variant column has no crossover or the wrong loop sign, no loop figures"
       else
-        let pm_deg = 180 + phase_ugf
-        let ugf_mhz = ugf/1e6
-        echo "pm_{$variant}_deg = $&pm_deg"
-        echo "ugf_{$variant}_mhz = $&ugf_mhz"
+        if saturated = 0
+          echo "fixed_gate_loop: $label phase, an ota stage of the $variant column out of saturation, no loop figures"
+        else
+          let pm_deg = 180 + phase_ugf
+          let ugf_mhz = ugf/1e6
+          echo "{$label}_pm_{$variant}_deg = $&pm_deg"
+          echo "{$label}_ugf_{$variant}_mhz = $&ugf_mhz"
+        end
       end
     end
   end
