@@ -1,6 +1,4 @@
-armreadout replica bias against a fixed gate, one row read and held by each column
-
-* make fixed-gate runs this deck with the ota and rz_bias extracted, as the sign-off runs column
+armreadout replica bias against a fixed gate and R_Z = 0, one row read and held by each column
 
 .include spice/armreadout.spice
 .include benches/fixed_gate_core.sp
@@ -38,15 +36,21 @@ xrig_fixed supply vdd_fixed vss vref_source vref_fixed reset_source reset_fixed 
 xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed cf1 cf2 cf4 x_fixed out_fixed out_fixed armreadout_fixed_core
 xnext_fixed vdd_fixed vss out_fixed sample_fixed held_fixed next_stage
 
+* R_Z = 0 column
+xrig_shorted supply vdd_shorted vss vref_source vref_shorted reset_source reset_shorted sel_source sample_source sample_shorted fd_drive col_shorted surroundings
+xcore_shorted vdd_shorted vss col_shorted vref_shorted reset_shorted cf1 cf2 cf4 x_shorted out_shorted out_shorted armreadout_shorted_core
+xnext_shorted vdd_shorted vss out_shorted sample_shorted held_shorted next_stage
+
 .control
 set num_threads=1
-save v(out_replica) v(col_replica) v(x_replica) v(vref_replica) v(out_fixed) v(col_fixed) v(x_fixed) v(vref_fixed)
+save v(out_replica) v(col_replica) v(x_replica) v(vref_replica) v(out_fixed) v(col_fixed) v(x_fixed) v(vref_fixed) v(out_shorted) v(col_shorted) v(x_shorted) v(vref_shorted)
 tran 1n 5.7u 0 2n
 
 set wr_singlescale
 set wr_vecnames
+echo $&step_out > step.txt
 let unset = 1e30
-foreach variant replica fixed
+foreach variant replica fixed shorted
   * a failed measure keeps its old value, so every one starts from a marker
   let col_before = unset
   let col_sample = unset
