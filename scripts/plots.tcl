@@ -30,7 +30,8 @@ namespace eval plots {
         noise_uv total
     }
     variable loop_header {frequency tloop_db tloop_deg}
-    variable fixed_gate_header {corner rz_gm6_replica rz_gm6_fixed pm_replica_deg pm_fixed_deg settle_replica_us settle_fixed_us}
+    variable fixed_gate_header {corner code reset_pm_replica_deg reset_pm_fixed_deg reset_pm_shorted_deg hold_pm_replica_deg hold_pm_fixed_deg hold_pm_shorted_deg settle_replica_us settle_fixed_us settle_shorted_us rz_gm6_replica rz_gm6_fixed}
+    variable fixed_gate_code 1
     variable values_header {row where value unit netlist}
     variable histogram_bins 8
 }
@@ -237,29 +238,41 @@ proc plots::read_csv {path what header} {
     return $rows
 }
 
-# R_Z·gm6 of the replica and of the fixed gate at each corner of the fixed-gate bench
+# R_Z·gm6 of the replica and of the fixed gate at each corner of the fixed-gate bench, in the
+# specification's mode
 proc plots::rz_gm6_data {path} {
     variable fixed_gate_header
-    set lines [list "# index, corner, R_Z·gm6 with the replica, R_Z·gm6 with the fixed gate"]
+    variable fixed_gate_code
+    set replica_column [lsearch $fixed_gate_header rz_gm6_replica]
+    set fixed_column [lsearch $fixed_gate_header rz_gm6_fixed]
+    set lines [list "# index, corner, R_Z·gm6 with the replica, R_Z·gm6 with the fixed gate, code $fixed_gate_code"]
     set corners {}
     foreach fields [read_csv $path "fixed-gate table" $fixed_gate_header] {
-        set corner [lindex $fields 0]
-        if {![regexp {^[\w.+-]+$} $corner]} {
-            error "unparsed corner in $path: $corner"
+        lassign $fields corner code
+        if {![regexp {^[\w.+-]+$} $corner] || ![string is integer -strict $code]} {
+            error "unparsed line in $path: [join $fields ,]"
         }
-        if {$corner in $corners} {
-            error "corner $corner twice in $path"
-        }
-        foreach field [lrange $fields 1 end] {
-            if {![regexp $cli::number $field]} {
+        foreach field [lrange $fields 2 end] {
+            if {$field ne "missing" && ![regexp $cli::number $field]} {
                 error "unparsed line in $path: [join $fields ,]"
             }
         }
-        lappend lines "[llength $corners] \"$corner\" [lindex $fields 1] [lindex $fields 2]"
+        if {$code != $fixed_gate_code} continue
+        if {$corner in $corners} {
+            error "corner $corner twice in $path"
+        }
+        set replica [lindex $fields $replica_column]
+        set fixed [lindex $fields $fixed_column]
+        foreach value [list $replica $fixed] {
+            if {![regexp $cli::number $value]} {
+                error "no R_Z·gm6 at $corner in $path: [join $fields ,]"
+            }
+        }
+        lappend lines "[llength $corners] \"$corner\" $replica $fixed"
         lappend corners $corner
     }
     if {[llength $corners] == 0} {
-        error "no corner in $path"
+        error "no corner at code $fixed_gate_code in $path"
     }
     return [dict create text "[join $lines \n]\n"]
 }

@@ -195,21 +195,33 @@ test plots-model-ramp-wrong {a samples file read as the waveform fails} -body {
 
 # fixed gate
 
-test plots-rz-gm6 {both series of each corner, in the file's order} -body {
+test plots-rz-gm6 {both series of each corner at code 1, in the file's order} -body {
     data_lines [dict get [plots::rz_gm6_data [plot_case fixed_gate.csv]] text]
 } -result {{0 "tt" 1.21 1.2} {1 "ss_hot" 1.16 0.94} {2 "ff_cold" 1.22 1.54}}
 
 test plots-rz-gm6-header {columns in another order fail} -body {
     plots::rz_gm6_data [plot_case fixed_gate_header.csv]
-} -returnCodes error -match glob -result {* does not start with the header corner,rz_gm6_replica,*}
+} -returnCodes error -match glob -result {* does not start with the header corner,code,*}
 
 test plots-rz-gm6-garbled {a value that does not parse fails} -body {
     plots::rz_gm6_data [plot_case fixed_gate_garbled.csv]
 } -returnCodes error -match glob -result {unparsed line *n/a*}
 
+test plots-rz-gm6-garbled-other-code {a garbled value of another code and figure fails too} -body {
+    plots::rz_gm6_data [plot_case fixed_gate_garbled_margin.csv]
+} -returnCodes error -match glob -result {unparsed line *tt,7,nan,*}
+
+test plots-rz-gm6-missing-value {a missing R_Z·gm6 at code 1 fails} -body {
+    plots::rz_gm6_data [plot_case fixed_gate_missing.csv]
+} -returnCodes error -match glob -result {no R_Z·gm6 at ss_hot in *}
+
+test plots-rz-gm6-no-code1 {a table without code 1 fails} -body {
+    plots::rz_gm6_data [plot_case fixed_gate_no_code1.csv]
+} -returnCodes error -match glob -result {no corner at code 1 in *}
+
 test plots-rz-gm6-empty {a table with no corner fails} -body {
     plots::rz_gm6_data [plot_case fixed_gate_empty.csv]
-} -returnCodes error -match glob -result {no corner in *}
+} -returnCodes error -match glob -result {no corner at code 1 in *}
 
 test plots-rz-gm6-missing {a missing table names it} -body {
     plots::rz_gm6_data [plot_case absent.csv]

@@ -15,9 +15,12 @@ These files stand in for the inputs of `make plots`, each written out directly. 
 | model_samples.dat, model_samples_ss.dat | model_samples.dat of the model bench at two corners | three sampling instants each |
 | model_samples_short.dat | | a line without its difference |
 | model_wave.dat | model_wave.dat of the model bench | four points |
-| fixed_gate.csv | fixed_gate.csv of the fixed-gate bench | three corners |
+| fixed_gate.csv | fixed_gate.csv of the fixed-gate bench | three corners at codes 1 and 7, R_Z·gm6 0.1 higher at code 7, and the R_Z = 0 settling missing at ss_hot, code 1 |
 | fixed_gate_header.csv | | the two R_Z·gm6 columns swapped in the header |
-| fixed_gate_garbled.csv | | a value written as n/a |
+| fixed_gate_garbled.csv | | R_Z·gm6 of the fixed gate at ss_hot, code 1 written as n/a |
+| fixed_gate_garbled_margin.csv | | a reset-loop margin at code 7 written as nan |
+| fixed_gate_missing.csv | | R_Z·gm6 of the fixed gate at ss_hot, code 1 missing |
+| fixed_gate_no_code1.csv | | the code 7 lines alone |
 | fixed_gate_empty.csv | | the header alone |
 | gain_values.csv | spec/values.csv of make gain-mismatch | five samples of 4.001, 3.999, 4.0035, 3.9965 and 4.0004 (mean 4.00008, sigma 0.00258), and the sigma row with its quoted field |
 | gain_values_garbled.csv | | the third sample written as nan |
