@@ -90,13 +90,18 @@ crossings: netlists layout
 gain-mismatch: netlists layout
 	signoff sim sweeps/gain_mismatch.toml gain --out build/gain_mismatch -j $(JOBS)
 
-# the replica bias against a fixed gate, at the crossings and the locked corners. R_Z·gm6 probes
-# schematic devices, and the loop and the settling run on the extracted ota as in the sign-off.
-fixed-gate: netlists layout
-	rm -f build/fixed_gate/table.rst build/fixed_gate/fixed_gate.csv
-	signoff sim sweeps/crossings.toml fixed_gate_replica --schematic --out build/fixed_gate/schematic -j $(JOBS)
-	signoff sim sweeps/crossings.toml fixed_gate_loop fixed_gate_column --out build/fixed_gate/extracted -j $(JOBS)
-	tclsh scripts/fixed_gate_table.tcl build/fixed_gate build/fixed_gate/schematic/spec/values.csv build/fixed_gate/extracted/spec/values.csv
+# the replica bias against a fixed gate and against R_Z = 0, at the crossings, the locked corners and
+# each code of CODES. The shorted copy comes from the ota's schematic netlist, so all three columns
+# run on the schematic. The table is written from what the run gave before a failed run stops make.
+FIXED_GATE_BENCHES := fixed_gate_replica fixed_gate_loop fixed_gate_column
+CODES ?= 0,1,3,7
+
+fixed-gate: netlists build/benches/ota_shorted.spice
+	rm -rf build/fixed_gate
+	status=0; \
+	signoff sim sweeps/crossings.toml $(FIXED_GATE_BENCHES) --schematic --at code=$(CODES) --out build/fixed_gate/schematic -j $(JOBS) || status=$$?; \
+	tclsh scripts/fixed_gate_table.tcl build/fixed_gate schematic build/fixed_gate/schematic/spec/values.csv || exit 1; \
+	exit $$status
 
 # the datasheet's plots in doc/, from the sign-off run, the gain mismatch and the fixed-gate bench
 # PLOTS and CORNERS pick a subset while working, for example make plots PLOTS="settling loop" CORNERS=tt
