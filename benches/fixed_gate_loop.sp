@@ -1,4 +1,4 @@
-armreadout replica bias against a fixed gate and R_Z = 0, hold-phase and reset-phase loop gain of each column, broken at the ota output
+armreadout replica bias against a fixed gate and R_Z = 0, hold-phase and reset-phase loop gain of one column, broken at the ota output
 
 .include spice/armreadout.spice
 .include benches/fixed_gate_core.sp
@@ -10,7 +10,12 @@ armreadout replica bias against a fixed gate and R_Z = 0, hold-phase and reset-p
 .include benches/parts/gain_code.spice
 .csparam supply_level={vdd}
 
-* supply, reference and hold-phase levels, each column behind its own surroundings
+* the column of this run: 1 replica-biased, 2 fixed gate, 3 R_Z = 0. Each runs on its own, because
+* an operating point of all three in one matrix failed at cold 3.6 V corners where each alone converges.
+.param column=1
+.csparam column={column}
+
+* supply, reference and hold-phase levels
 vsupply supply 0 {vdd}
 vground vss 0 0
 vvref vref_source 0 0.8
@@ -22,6 +27,7 @@ vfd fd_drive 0 {fd_reset}
 * feedback bank code
 xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
 
+.if (column == 1)
 * replica-biased column, with ota_out split from out
 xcore_replica vdd_replica vss col_replica vref_replica reset_replica cf1 cf2 cf4 x_replica ota_out_replica out_replica armreadout_core
 vprobe_replica out_replica ota_out_replica dc 0 ac 0
@@ -30,6 +36,7 @@ raid_replica out_replica x_replica 1g noisy=0
 xrig_replica supply vdd_replica vss vref_source vref_replica reset_source reset_replica sel_source sample_source sample_replica fd_drive col_replica surroundings
 xnext_replica vdd_replica vss out_replica sample_replica held_replica next_stage
 
+.elseif (column == 2)
 * fixed-gate column, the same
 xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed cf1 cf2 cf4 x_fixed ota_out_fixed out_fixed armreadout_fixed_core
 vprobe_fixed out_fixed ota_out_fixed dc 0 ac 0
@@ -38,6 +45,7 @@ raid_fixed out_fixed x_fixed 1g noisy=0
 xrig_fixed supply vdd_fixed vss vref_source vref_fixed reset_source reset_fixed sel_source sample_source sample_fixed fd_drive col_fixed surroundings
 xnext_fixed vdd_fixed vss out_fixed sample_fixed held_fixed next_stage
 
+.else
 * R_Z = 0 column, the same
 xcore_shorted vdd_shorted vss col_shorted vref_shorted reset_shorted cf1 cf2 cf4 x_shorted ota_out_shorted out_shorted armreadout_shorted_core
 vprobe_shorted out_shorted ota_out_shorted dc 0 ac 0
@@ -45,15 +53,24 @@ iprobe_shorted vss ota_out_shorted dc 0 ac 0
 raid_shorted out_shorted x_shorted 1g noisy=0
 xrig_shorted supply vdd_shorted vss vref_source vref_shorted reset_source reset_shorted sel_source sample_source sample_shorted fd_drive col_shorted surroundings
 xnext_shorted vdd_shorted vss out_shorted sample_shorted held_shorted next_stage
+.endif
 
 .control
 set num_threads=1
 let unset = 1e30
 
+set variant = replica
+if column = 2
+  set variant = fixed
+end
+if column = 3
+  set variant = shorted
+end
+
 * no transient operating point, as in the hold-loop bench
 optran 1 1 1 0 10u 0
 
-* the hold phase, then the reset phase with reset high. In the reset phase each aid lies across a
+* the hold phase, then the reset phase with reset high. In the reset phase the aid lies across a
 * reset switch of about 0.5 kohm, so the loop is that of the reset-loop bench.
 foreach phase 0 1
   set label = hold
@@ -64,74 +81,65 @@ foreach phase 0 1
 
   op
   set op_plot = $curplot
-  foreach variant replica fixed shorted
-    let op_out_v = unset
-    let op_x_v = unset
-    let op_out_v = v(out_{$variant})
-    let op_x_v = v(x_{$variant})
-    echo "{$label}_op_out_{$variant}_v = $&op_out_v"
-    echo "{$label}_op_x_{$variant}_v = $&op_x_v"
-    let valid_{$variant} = op_out_v lt unset and abs(op_out_v - op_x_v) le 10m
-  end
+  let op_out_v = unset
+  let op_x_v = unset
+  let op_out_v = v(out_{$variant})
+  let op_x_v = v(x_{$variant})
+  echo "{$label}_op_out_{$variant}_v = $&op_out_v"
+  echo "{$label}_op_x_{$variant}_v = $&op_x_v"
+  let valid = op_out_v lt unset and abs(op_out_v - op_x_v) le 10m
 
-  * the columns share only ideal sources, so all three take their injection in the same run
-  foreach variant replica fixed shorted
-    alter vprobe_{$variant} acmag=1
-    alter iprobe_{$variant} acmag=0
-  end
+  * voltage injection, then current injection
+  alter vprobe_{$variant} acmag=1
+  alter iprobe_{$variant} acmag=0
   ac dec 50 1 1g
   set voltage_plot = $curplot
-  foreach variant replica fixed shorted
-    let tv_{$variant} = -v(ota_out_{$variant})/v(out_{$variant})
-    let stage1_{$variant} = abs(v(xcore_{$variant}.xota.n1)/v(x_{$variant}))
-    let stage2_{$variant} = abs(v(ota_out_{$variant})/v(xcore_{$variant}.xota.n1))
-  end
-  foreach variant replica fixed shorted
-    alter vprobe_{$variant} acmag=0
-    alter iprobe_{$variant} acmag=1
-  end
+  let tv = -v(ota_out_{$variant})/v(out_{$variant})
+  let stage1 = abs(v(xcore_{$variant}.xota.n1)/v(x_{$variant}))
+  let stage2 = abs(v(ota_out_{$variant})/v(xcore_{$variant}.xota.n1))
+  alter vprobe_{$variant} acmag=0
+  alter iprobe_{$variant} acmag=1
   ac dec 50 1 1g
 
-  foreach variant replica fixed shorted
-    let valid = {$op_plot}.valid_{$variant}
-    let iload = -i(vprobe_{$variant})
-    let ti = (1 - iload)/iload
-    let tv = {$voltage_plot}.tv_{$variant}
-    let tloop = (tv*ti - 1)/(tv + ti + 2)
-    let tloop_db = db(tloop)
-    let tloop_deg = 180/pi*cph(tloop)
+  * middlebrook's general result from the two injections
+  let iload = -i(vprobe_{$variant})
+  let ti = (1 - iload)/iload
+  let tv = {$voltage_plot}.tv
+  let tloop = (tv*ti - 1)/(tv + ti + 2)
+  let tloop_db = db(tloop)
+  let tloop_deg = 180/pi*cph(tloop)
 
-    let ugf = unset
-    let phase_ugf = unset
-    let phase_start = unset
-    meas ac ugf when tloop_db=0 fall=1
-    meas ac phase_ugf find tloop_deg at=ugf
-    meas ac phase_start find tloop_deg at=1
+  let ugf = unset
+  let phase_ugf = unset
+  let phase_start = unset
+  meas ac ugf when tloop_db=0 fall=1
+  meas ac phase_ugf find tloop_deg at=ugf
+  meas ac phase_start find tloop_deg at=1
 
-    let stage1_gain = {$voltage_plot}.stage1_{$variant}[0]
-    let stage2_gain = {$voltage_plot}.stage2_{$variant}[0]
-    let a0_db = db(stage1_gain*stage2_gain)
-    echo "{$label}_stage1_gain_{$variant} = $&stage1_gain"
-    echo "{$label}_stage2_gain_{$variant} = $&stage2_gain"
-    echo "{$label}_a0_{$variant}_db = $&a0_db"
+  let stage1_gain = {$voltage_plot}.stage1[0]
+  let stage2_gain = {$voltage_plot}.stage2[0]
+  let a0_db = db(stage1_gain*stage2_gain)
+  echo "{$label}_stage1_gain_{$variant} = $&stage1_gain"
+  echo "{$label}_stage2_gain_{$variant} = $&stage2_gain"
+  echo "{$label}_a0_{$variant}_db = $&a0_db"
 
-    * each check of the loop benches, for this column alone
-    let crossed = ugf lt unset and phase_ugf lt unset and abs(phase_start) le 45
-    let saturated = stage1_gain ge 20 and stage2_gain ge 20 and a0_db ge 74
-    if valid = 0
-      echo "fixed_gate_loop: $label phase, $variant column has no operating point or out too far from x, no loop figures"
+  * the checks of the loop benches
+  let valid = {$op_plot}.valid
+  let crossed = ugf lt unset and phase_ugf lt unset and abs(phase_start) le 45
+  let saturated = stage1_gain ge 20 and stage2_gain ge 20 and a0_db ge 74
+  if valid = 0
+    echo "fixed_gate_loop: $label phase, $variant column has no operating point or out too far from x, no loop figures"
+  else
+    if crossed = 0
+      echo "fixed_gate_loop: $label phase, $variant column has no crossover or the wrong loop sign, no loop figures"
     else
-      if crossed = 0
-        echo "fixed_gate_loop: $label phase, $variant column has no crossover or the wrong loop sign, no loop figures"
+      if saturated = 0
+        echo "fixed_gate_loop: $label phase, an ota stage of the $variant column out of saturation, no loop figures"
       else
-        if saturated = 0
-          echo "fixed_gate_loop: $label phase, an ota stage of the $variant column out of saturation, no loop figures"
-        else
-          let pm_deg = 180 + phase_ugf
-          let ugf_mhz = ugf/1e6
-          echo "{$label}_pm_{$variant}_deg = $&pm_deg"
-          echo "{$label}_ugf_{$variant}_mhz = $&ugf_mhz"
-        end
+        let pm_deg = 180 + phase_ugf
+        let ugf_mhz = ugf/1e6
+        echo "{$label}_pm_{$variant}_deg = $&pm_deg"
+        echo "{$label}_ugf_{$variant}_mhz = $&ugf_mhz"
       end
     end
   end
