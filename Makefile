@@ -100,7 +100,7 @@ fixed-gate: netlists build/benches/ota_shorted.spice
 	rm -rf build/fixed_gate
 	status=0; \
 	signoff sim sweeps/crossings.toml $(FIXED_GATE_BENCHES) --schematic --at code=$(CODES) --out build/fixed_gate/schematic -j $(JOBS) || status=$$?; \
-	tclsh scripts/fixed_gate_table.tcl build/fixed_gate schematic build/fixed_gate/schematic/spec/values.csv || exit 1; \
+	tclsh scripts/fixed_gate_table.tcl build/fixed_gate schematic sweeps/crossings.toml $(CODES) build/fixed_gate/schematic/spec || exit 1; \
 	exit $$status
 
 # the datasheet's plots in doc/, from the sign-off run, the gain mismatch and the fixed-gate bench

@@ -1,104 +1,124 @@
 # the replica-biased, fixed-gate and R_Z = 0 columns side by side, a line for each corner and
-# code, from the values.csv files of make fixed-gate: table.rst for the documentation and fixed_gate.csv
+# code, from the run folders of make fixed-gate: table.rst for the documentation, fixed_gate.csv
+# and missing.txt
 
-source [file join [file dirname [file normalize [info script]]] cli.tcl]
+source [file join [file dirname [file normalize [info script]]] plots.tcl]
 
 namespace eval fixed_gate_table {
-    variable header {row where value unit netlist}
     variable variants {replica "Replica" fixed "Fixed gate" shorted "R_Z = 0"}
 
-    # each figure with the worst of its columns and the figure name of each column. R_Z = 0 has
-    # no nulling resistance, so it has no R_Z·gm6.
+    # each figure with the worst of its columns, the figure name of each column and its bench.
+    # R_Z = 0 has no nulling resistance, so it has no R_Z·gm6.
     variable groups {
-        reset_pm {"Reset-loop margin (deg)" least {replica reset_pm_replica_deg fixed reset_pm_fixed_deg shorted reset_pm_shorted_deg}}
-        hold_pm {"Hold-loop margin (deg)" least {replica hold_pm_replica_deg fixed hold_pm_fixed_deg shorted hold_pm_shorted_deg}}
-        settle {"Settling (us)" greatest {replica settle_replica_us fixed settle_fixed_us shorted settle_shorted_us}}
-        rz_gm6 {"R_Z·gm6" range {replica rz_gm6_replica fixed rz_gm6_fixed}}
+        reset_pm {"Reset-loop margin (deg)" least {replica reset_pm_replica_deg fixed reset_pm_fixed_deg shorted reset_pm_shorted_deg} fixed_gate_loop}
+        hold_pm {"Hold-loop margin (deg)" least {replica hold_pm_replica_deg fixed hold_pm_fixed_deg shorted hold_pm_shorted_deg} fixed_gate_loop}
+        settle {"Settling (us)" greatest {replica settle_replica_us fixed settle_fixed_us shorted settle_shorted_us} fixed_gate_column}
+        rz_gm6 {"R_Z·gm6" range {replica rz_gm6_replica fixed rz_gm6_fixed} fixed_gate_replica}
     }
 }
 
-# every figure of a values.csv, as a dict of corners, codes and the values at "FIGURE CORNER CODE"
-proc fixed_gate_table::read_values {path} {
-    variable header
-    set lines [split [string trim [cli::read_text $path "values file"]] \n]
-    if {[split [lindex $lines 0] ,] ne $header} {
-        error "$path does not start with the header [join $header ,]"
-    }
-
-    set corners {}
-    set codes {}
-    set values [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $header]} {
-            error "unparsed line in $path: $line"
-        }
-        lassign $fields row where value
-        if {$row eq "" || ![regexp $cli::number $value]
-            || ![regexp {^([\w.+-]+) code=([0-9]+)(\.0*)?$} $where -> corner code]} {
-            error "unparsed line in $path: $line"
-        }
-        set code [expr {int($code)}]
-        if {$corner ni $corners} {lappend corners $corner}
-        if {$code ni $codes} {lappend codes $code}
-        dict lappend values "$row $corner $code" $value
-    }
-    if {[dict size $values] == 0} {
-        error "no figures in $path"
-    }
-    return [dict create corners $corners codes $codes values $values]
-}
-
-# the values files as one grid of corners and codes, and each figure's value at each point or
-# missing. A bench that gave no figure anywhere is a wrong or partial run, which fails.
-proc fixed_gate_table::collect {paths} {
+proc fixed_gate_table::figures {} {
     variable groups
-    if {[llength $paths] == 0} {
-        error "no values file given"
+    set names {}
+    dict for {group entry} $groups {
+        foreach {variant figure} [lindex $entry 2] {
+            lappend names $figure
+        }
     }
-    set corners {}
-    set codes {}
+    return $names
+}
+
+# corner, code and column of a run folder, which signoff names after the point with _ for = and
+# spaces. The column parameter counts the variants from 1.
+proc fixed_gate_table::point {name} {
+    variable variants
+    if {![regexp {^([\w.+-]+?)_code_([0-9]+)(?:\.0*)?_column_([0-9]+)(?:\.0*)?$} $name -> corner code column]
+        || $column < 1 || $column > [dict size $variants]} {
+        error "unparsed run folder $name"
+    }
+    return [list $corner [expr {int($code)}] [lindex [dict keys $variants] [expr {$column - 1}]]]
+}
+
+# Signoff leaves every value of a row out of values.csv when one run of it failed, so the figures
+# are read from each run's own logs. Returns the values at "FIGURE CORNER CODE" and, at
+# "BENCH CORNER CODE VARIANT", the causes that the run printed.
+proc fixed_gate_table::read_runs {folder} {
+    if {![file isdirectory $folder]} {
+        error "no run folder $folder"
+    }
+    set wanted [figures]
     set values [dict create]
-    foreach path $paths {
-        set data [read_values $path]
-        foreach corner [dict get $data corners] {
-            if {$corner ni $corners} {lappend corners $corner}
-        }
-        foreach code [dict get $data codes] {
-            if {$code ni $codes} {lappend codes $code}
-        }
-        dict for {key found} [dict get $data values] {
-            dict lappend values $key {*}$found
+    set causes [dict create]
+    foreach bench [lsort [glob -nocomplain -types d -directory $folder *]] {
+        foreach run [lsort [glob -nocomplain -types d -directory $bench *]] {
+            lassign [point [file tail $run]] corner code variant
+            set place "[file tail $bench] $corner $code $variant"
+            dict lappend causes $place
+            foreach log {run.log post.log} {
+                set path [file join $run $log]
+                if {![file exists $path]} continue
+                foreach line [split [cli::read_text $path "run log"] \n] {
+                    if {[regexp {^(fixed_gate_\w+: .*|Error: .*)$} $line -> cause]} {
+                        dict lappend causes $place $cause
+                    }
+                    if {![regexp {^(\w+) = (.*)$} $line -> name value] || $name ni $wanted} continue
+                    if {![regexp $cli::number [string trim $value]]} {
+                        error "unparsed line in $path: $line"
+                    }
+                    dict lappend values "$name $corner $code" [string trim $value]
+                }
+            }
         }
     }
-    set codes [lsort -integer $codes]
+    return [list $values $causes]
+}
+
+# every figure at every corner of the configuration and every code, missing where no run gave
+# it. A figure of no column anywhere means a bench that was not run, which fails.
+proc fixed_gate_table::collect {folder corners codes} {
+    variable groups
+    lassign [read_runs $folder] values causes
+    dict for {key found} $values {
+        lassign $key figure corner code
+        if {$corner ni $corners || $code ni $codes} {
+            error "$figure at $corner code $code lies outside the corners and codes asked for"
+        }
+        if {[llength $found] != 1} {
+            error "$figure given [llength $found] times at $corner code $code"
+        }
+    }
 
     set found [dict create]
+    set missing {}
     dict for {group entry} $groups {
-        lassign $entry label worst columns
+        lassign $entry label worst columns bench
         set any 0
         foreach corner $corners {
             foreach code $codes {
                 foreach {variant figure} $columns {
                     set key "$figure $corner $code"
-                    if {![dict exists $values $key]} {
-                        dict set found $key missing
+                    if {[dict exists $values $key]} {
+                        dict set found $key [dict get $values $key]
+                        set any 1
                         continue
                     }
-                    set given [dict get $values $key]
-                    if {[llength $given] != 1} {
-                        error "$figure given [llength $given] times at $corner code $code"
+                    dict set found $key missing
+                    set cause "not run"
+                    if {[dict exists $causes "$bench $corner $code $variant"]} {
+                        set cause [join [dict get $causes "$bench $corner $code $variant"] "; "]
+                        if {$cause eq ""} {
+                            set cause "no cause printed"
+                        }
                     }
-                    dict set found $key [lindex $given 0]
-                    set any 1
+                    lappend missing "$figure $corner code $code: $cause"
                 }
             }
         }
         if {!$any} {
-            error "no [string tolower $label] of any column in [join $paths {, }]"
+            error "no [string tolower $label] of any column in $folder"
         }
     }
-    return [dict create corners $corners codes $codes found $found]
+    return [dict create corners $corners codes $codes found $found missing $missing]
 }
 
 # the least or greatest value of a figure over the corners and the given codes, with its
@@ -172,10 +192,8 @@ proc fixed_gate_table::table {data netlists} {
     foreach corner $corners {
         foreach code $codes {
             set fields [list $corner $code]
-            dict for {group entry} $groups {
-                foreach {variant figure} [lindex $entry 2] {
-                    lappend fields [cell [dict get $data found "$figure $corner $code"]]
-                }
+            foreach figure [figures] {
+                lappend fields [cell [dict get $data found "$figure $corner $code"]]
             }
             lappend lines "   [quoted $fields]"
         }
@@ -214,18 +232,11 @@ proc fixed_gate_table::table {data netlists} {
 }
 
 proc fixed_gate_table::csv {data} {
-    variable groups
-    set figures {}
-    dict for {group entry} $groups {
-        foreach {variant figure} [lindex $entry 2] {
-            lappend figures $figure
-        }
-    }
-    set lines [list [join [list corner code {*}$figures] ,]]
+    set lines [list [join [list corner code {*}[figures]] ,]]
     foreach corner [dict get $data corners] {
         foreach code [dict get $data codes] {
             set line [list $corner $code]
-            foreach figure $figures {
+            foreach figure [figures] {
                 lappend line [dict get $data found "$figure $corner $code"]
             }
             lappend lines [join $line ,]
@@ -234,18 +245,35 @@ proc fixed_gate_table::csv {data} {
     return [join $lines \n]
 }
 
+# the codes as make passes them, 0,1,3,7
+proc fixed_gate_table::codes {text} {
+    set codes {}
+    foreach code [split $text ,] {
+        if {![string is integer -strict $code] || $code < 0 || $code > 7 || $code in $codes} {
+            error "unparsed codes $text"
+        }
+        lappend codes $code
+    }
+    return [lsort -integer $codes]
+}
+
 proc fixed_gate_table::main {argv} {
-    set usage "usage: fixed_gate_table.tcl FOLDER schematic|extracted VALUES_CSV ..."
-    if {[llength $argv] < 3} {
+    set usage "usage: fixed_gate_table.tcl FOLDER schematic|extracted CONFIG CODES RUN_FOLDER"
+    if {[llength $argv] != 5} {
         error $usage
     }
-    set paths [lassign $argv folder netlists]
+    lassign $argv folder netlists config codes runs
     if {$netlists ni {schematic extracted}} {
         error $usage
     }
-    set data [collect $paths]
+    set data [collect $runs [plots::corner_names $config] [codes $codes]]
+    set missing [dict get $data missing]
     cli::write_text [file join $folder table.rst] "[table $data $netlists]\n"
     cli::write_text [file join $folder fixed_gate.csv] "[csv $data]\n"
+    cli::write_text [file join $folder missing.txt] [join [lmap line $missing {string cat $line \n}] ""]
+    if {[llength $missing] > 0} {
+        puts stderr "fixed_gate_table: [llength $missing] figures missing, listed in [file join $folder missing.txt]"
+    }
 }
 
 cli::run fixed_gate_table [info script]
