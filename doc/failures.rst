@@ -163,3 +163,8 @@ First model slips missed their mark
 The planted slip for the model row must move error_mv. A feedback unit Cf2 drawn as an NMOS gate capacitor changed the gain so much that the 1 V step of the model testbench read 1.416 V, and the testbench gave no figure (signoff sim, bench model, tt, on a patched copy). The half-size dummy of the reset gate with its gate on out instead of reset_b moved error_mv only to 2.012 mV at ff_cold (the same, ff_cold). The reset gate's PMOS with its gate on x was kept, but the testbench then refused to fit tau, because out droops after it has settled and crosses the level that the column asks for. tau is now fitted only up to where out first comes within 0.2% of that level, which left tt at 65.191 ns and error_mv at 0.007 mV on the product, and gave 164.65 mV under the slip (signoff sim, bench model, tt, each on a copy).
 
 The first sign-off run with this slip still did not count it as caught (``signoff run signoff/armreadout.toml --release`` at commit b51dabf, SIGNOFF FAIL on faults). At ss_hot the slip held out near 1.72 V, so the model testbench's 1 V step read 0.920 V and failed the 5% check that it took from the column testbench. That run gave no figure, and signoff counts a row with a run that gave no value as unmeasured, not as failed. The model testbench now accepts a step within 20% of 1 V, since tau needs only a tail to fit and the settling row still holds the step to 5%. The slip then gave error_mv of 164.65, 170.03, 130.27 and 157.59 mV at tt, ss_hot, ss_cold and ff_cold (signoff sim, bench model, on a patched copy), and the product's figures did not move.
+
+Fixed-gate columns failed together
+----------------------------------
+
+With the R_Z = 0 column added, the fixed-gate loop bench held three columns in one matrix, and its hold-phase operating point failed at ff_cold, ff_cold_wcs and fs_cold_3v6 in code 1, as did the two-column R_Z·gm6 bench at sf_cold_3v6 (``make fixed-gate JOBS=2`` at commit f4cf41c). Newton, gmin and source stepping all stalled on the high-impedance x and bank nodes, and a 1 um change in the divider's length was enough to move the failure to another deck. Each failure voided the figures of every column of its run. Each column alone converged at all of these points and lengths (scratch runs of the failing decks), so every fixed-gate testbench now runs one column, chosen by its parameter column, and all 576 runs of the next ``make fixed-gate`` reached an operating point.

@@ -45,7 +45,7 @@ Both first run `scripts/setup.sh`, which installs the Debian packages that are m
 | make rules | LU.b and the wide-metal spacing, measured on the drawn cells |
 | make model-test | the real-number model's own testbench in Verilator (also part of make test) |
 | make crossings | each block's shortest testbench at the crossings and the locked corners |
-| make fixed-gate | the replica bias against a fixed gate, at the crossings and the locked corners |
+| make fixed-gate | the replica bias against a fixed gate and against R_Z = 0, at the crossings, the locked corners and the gain codes 0, 1, 3 and 7 |
 | make gain-mismatch | the gain over 30 mismatch samples at tt |
 | make plots | the datasheet's plots in doc/, from the sign-off run, make gain-mismatch and make fixed-gate |
 | make layout-png | the pictures of the drawn cells in doc/ |
