@@ -167,4 +167,4 @@ The first sign-off run with this slip still did not count it as caught (``signof
 Fixed-gate columns failed together
 ----------------------------------
 
-With the R_Z = 0 column added, the fixed-gate loop bench held three columns in one matrix, and its hold-phase operating point failed at ff_cold, ff_cold_wcs and fs_cold_3v6 in code 1, as did the two-column R_Z·gm6 bench at sf_cold_3v6 (``make fixed-gate JOBS=2`` at commit f4cf41c). Newton, gmin and source stepping all stalled on the high-impedance x and bank nodes, and a 1 um change in the divider's length was enough to move the failure to another deck. Each failure voided the figures of every column of its run. Each column alone converged at all of these points and lengths (scratch runs of the failing decks), so every fixed-gate testbench now runs one column, chosen by its parameter column, and all 576 runs of the next ``make fixed-gate`` reached an operating point.
+With the R_Z = 0 column added, the fixed-gate loop bench held three columns in one matrix, and its hold-phase operating point failed at ff_cold, ff_cold_wcs and fs_cold_3v6 in code 1, as did the two-column R_Z·gm6 bench at sf_cold_3v6 (``make fixed-gate JOBS=2`` at commit f4cf41c). Newton, gmin and source stepping all stalled on the high-impedance x and bank nodes, and a change of 1 um in the divider's length was enough to make a deck fail or pass (scratch runs of the failing decks). Each failure voided the figures of every column of its run. Each column alone converged at all of these points and lengths (scratch runs of the failing decks), so every fixed-gate testbench now runs one column, chosen by its parameter column, and all 576 runs of the next ``make fixed-gate`` reached an operating point.
