@@ -108,6 +108,56 @@ The first landing of the whole column in transistors was reviewed once more, by 
      - None for the rows. The model testbench reads out from its own waveform records, written with twelve significant digits, and prints error_mv at 0.0001 mV, so its comparison against 2 mV is not limited by the measures.
      - the model row at every corner; tcltest cases of scripts/model_bench.tcl
 
+Review of the signed-off column, and of the gain modes, the lean loop and the pitch
+-----------------------------------------------------------------------------------
+
+The column signed off at gain 4 was reviewed by a pass that read the netlists, decks and extraction and ran its own copies of the decks. The plan for the gain modes, a leaner loop and a 20 um column pitch was then reviewed by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The replica bias changed no figure that matters. With MZ shorted the hold margin fell only from 92 to 90.1 deg and the reset margin from 73.0 to 62.4 deg, and settling at ss_hot moved from 0.714 to 0.708 us, because the loop crossed at 2.3 MHz with gm6/Cc near 64 MHz. The fixed-gate comparison left out the reset loop and R_Z = 0.
+     - major
+     - The OTA is re-sized lean: a 37.5 uA tail, M6 at 35 uA (gm6 near 350 uS), Cc of 1.5 pF and rz_bias at 5 uA. R_Z·gm6 is set near 1 + CL/Cc of the reset loop (2.2 to 2.3 over the corners and crossings), so that the zero lies on the reset loop's second pole. With MZ shorted the reset loop then has under 30 deg of margin. Supply power at tt fell from 0.622 to 0.380 mW.
+     - the power_lean row; ``make fixed-gate``, which runs the replica, a fixed gate and R_Z = 0 side by side in the reset loop, the hold loop of every mode and the column's settling, recorded in Replica bias against a fixed gate
+   * - R18
+     - rz_bias's replica device had 22 mV of saturation margin at ss, 3.0 V, 85 C with best-case passives.
+     - minor
+     - The replica runs at 5 uA with MZR at a lower overdrive, and M6 at a lower current density, so vrz sits near 2.1 V instead of 2.36 V at tt. The replica testbench prints the saturation margin of MP, MZR and M6R and their least.
+     - replica_margin in ``make crossings`` (at least 100 mV at every corner and crossing), recorded in Crossings and mismatch
+   * - R19
+     - No column pitch was stated, and the drawn OTA was 83.2 x 45.6 um.
+     - major
+     - A 20 um pitch is stated. The OTA and rz_bias are drawn tall and narrow, with their fingers stacked along the strip, and each has a row that it is at most 20 um wide. gm_bias, cds and column_source and the assembled strip are not drawn yet and stand in signoff/pending.
+     - the ota_width and rz_bias_width rows of signoff/ota.toml and signoff/rz_bias.toml; the height printed beside them
+   * - R20
+     - Gain 1 could not make a 1 V step, because a 1 V column step from the follower's start near 1.3 V ends below the column sink's saturation. Gain 2 needed 0.5 V from the same start.
+     - serious
+     - Each mode has its own test step (0.6 V at out for gain 1, 1 V otherwise), gains 2 and 1 start the column from a floating-diffusion reset of 2.9 V (1.75 V or more at every corner), and the step check of the column testbench takes the mode's step from the deck.
+     - the function_modes and settling_modes rows at every corner; tcltest cases of the settling measurement with a 0.6 V step and with a step that does not match its mode
+   * - R21
+     - At gain 8 Cf is 125 fF, so 1.25 fF from x to out costs 1% of gain, and cds was still a schematic with an 8 fF wire load to ground.
+     - serious
+     - The off sections are tied to out, so that they hold no charge and add no load, and their x-side switches are the only coupling from x to them. Tied to vref instead, an off section would load out with up to 875 fF at gain 8. The x-side PMOS and the out-side gates are 0.3 um wide to keep their junctions small. The coupling printed from the extraction comes with the drawn cds.
+     - gain_modes at every corner on the schematic of cds (gain 8 reads 0.9994 to 0.9999 of its nominal); the drawn cds and its coupling stand in signoff/pending
+   * - R22
+     - The gain-8 settling budget did not close at ss_hot, with 1.2 MHz at tt falling to 0.95 MHz there and the zero slowing the dominant settling by 6%.
+     - major
+     - gm1/Cc is kept near its first value as the tail and Cc shrink together, so gain 8 crosses above 1.1 MHz at ss_hot, and the reset loop was rechecked at the corners.
+     - settling_modes of gain 8 at every corner and crossing; the hold loop's ugf_mhz printed by every mode
+   * - R23
+     - Each column held about 2650 um² of MIM, so 66 columns reach the kit's recommended 174800 um² a chip.
+     - major
+     - Cc is cut from 2 pF to 1.5 pF, as far as the gain-4 noise allows (185.0 uV at ff_cold against the 200 uV aim of the budget and the 250 uV limit), which leaves 2316 um² of MIM a column. The datasheet gives the MIM area per column and the column count that the recommendation allows.
+     - the noise rows; the MIM area per column in the datasheet
+
 Runs in one CI run
 ------------------
 
@@ -119,15 +169,15 @@ Runs in one CI run
      - Simulated time each
      - Rerun by a planted fault
    * - column
-     - 4
+     - 20 (the locked rows at code 1, and the four modes at each corner)
      - 5.7 us
      -
    * - gain
-     - 4
+     - 40 (the locked row, the four modes at each corner, the four other codes at tt, and the code changes from gain 1 to gain 8 and back)
      - 6 us
-     -
+     - bank_section_short_of_a_unit, the 16 runs of gain_modes
    * - hold_loop, reset_loop, noise
-     - 12
+     - 44 (hold_loop and noise at code 1 and in the four modes, reset_loop once a corner)
      - operating point, .ac and .noise
      -
    * - startup
@@ -139,8 +189,8 @@ Runs in one CI run
      - 3 us
      -
    * - model, a command at each corner
-     - 4 commands of 3 runs each, and a Verilator build and run
-     - two gain rows 6 us, a 1 V step 5.7 us, and the ramp of 9 rows 27 us
+     - 4 commands of 3 runs each at gain 4, and 3 more at tt for gains 8, 2 and 1, each with a Verilator build and run
+     - two gain rows 6 us, a step 5.7 us, and the ramp of 9 rows 27 us
      - model_slip_reset_pmos_gate, 4 commands
    * - hold_loop on the drawn OTA and on the drawn rz_bias, each in its own configuration with DRC, LVS and extraction
      - 8

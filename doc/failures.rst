@@ -183,3 +183,8 @@ The redrawn OTA's implants reached its gates
 --------------------------------------------
 
 The first DRC of the OTA drawn as a 20 um strip gave 30 pSD.i, 30 pSD.i1, 15 pSD.j and 15 pSD.j1 errors (signoff run signoff/ota.toml --only drc). With the gate contacts on one side of a row only, the device generator leaves its guard ring 0.25 um from the diffusion on the other side, too close for the PMOS implant to cover the gate edge or for an NMOS ring's implant to stay clear of it. Every ring is now placed with ``set_y_to_guard 0.7``, as MZ's already was, and the same check found no error.
+
+Fixed-gate columns failed together
+----------------------------------
+
+With the R_Z = 0 column added, the fixed-gate loop bench held three columns in one matrix, and its hold-phase operating point failed at ff_cold, ff_cold_wcs and fs_cold_3v6 in code 1, as did the two-column R_Z·gm6 bench at sf_cold_3v6 (``make fixed-gate JOBS=2`` at commit f4cf41c). Newton, gmin and source stepping all stalled on the high-impedance x and bank nodes, and a change of 1 um in the divider's length was enough to make a deck fail or pass (scratch runs of the failing decks). Each failure voided the figures of every column of its run. Each column alone converged at all of these points and lengths (scratch runs of the failing decks), so every fixed-gate testbench now runs one column, chosen by its parameter column, and all 576 runs of the next ``make fixed-gate`` reached an operating point.

@@ -1,18 +1,19 @@
-# settling time of each column of the fixed-gate column bench, from the out_replica.txt and
-# out_fixed.txt that the deck writes
+# settling time of the column of one fixed-gate column bench run, from the step.txt and the one
+# out_replica.txt, out_fixed.txt or out_shorted.txt that the deck writes
 
 source [file join [file dirname [file normalize [info script]]] settle.tcl]
 
 namespace eval fixed_gate_settle {
-    variable variants {replica fixed}
+    variable variants {replica fixed shorted}
 }
 
-# the waveforms in the order of the variants: the arguments, else the files in the signoff run folder or here
-proc fixed_gate_settle::paths {argv} {
+# the step file, the waveform and its column: the arguments, else the files in the signoff run
+# folder or here
+proc fixed_gate_settle::inputs {argv} {
     variable variants
     if {[llength $argv] > 0} {
-        if {[llength $argv] != [llength $variants]} {
-            error "usage: fixed_gate_settle.tcl \[REPLICA_WAVEFORM FIXED_WAVEFORM\]"
+        if {[llength $argv] != 3 || [lindex $argv 2] ni $variants} {
+            error "usage: fixed_gate_settle.tcl \[STEP_FILE WAVEFORM [join $variants |]\]"
         }
         return $argv
     }
@@ -20,29 +21,34 @@ proc fixed_gate_settle::paths {argv} {
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
     }
-    return [lmap variant $variants {file join $folder out_$variant.txt}]
+    set found {}
+    foreach variant $variants {
+        set path [file join $folder out_$variant.txt]
+        if {[file exists $path]} {
+            lappend found $path $variant
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no waveform of any column in $folder"
+    }
+    if {[llength $found] > 2} {
+        error "waveforms of more than one column in $folder"
+    }
+    return [list [file join $folder step.txt] {*}$found]
 }
 
-# a column that can't be judged prints no figure, and fails the run once the other has printed its own
 proc fixed_gate_settle::main {argv} {
-    variable variants
-    set failed {}
-    foreach variant $variants path [paths $argv] {
-        if {[catch {
-            lassign [settle::read_waveform $path] times values
-            settle::measure $times $values
-        } result]} {
-            puts stderr "fixed_gate_settle: $variant column: $result"
-            lappend failed $variant
-            continue
-        }
-        puts [format "settle_final_%s_v = %.6f" $variant [dict get $result final_v]]
-        puts [format "settle_step_%s_v = %.6f" $variant [dict get $result step_v]]
-        puts [format "settle_%s_us = %.5f" $variant [dict get $result settle_us]]
+    lassign [inputs $argv] step_path path variant
+    set nominal [settle::read_step $step_path]
+    if {[catch {
+        lassign [settle::read_waveform $path] times values
+        settle::measure $times $values {} $nominal
+    } result]} {
+        error "no settling time for the $variant column: $result"
     }
-    if {[llength $failed] > 0} {
-        error "no settling time for the [join $failed { and }] column"
-    }
+    puts [format "settle_final_%s_v = %.6f" $variant [dict get $result final_v]]
+    puts [format "settle_step_%s_v = %.6f" $variant [dict get $result step_v]]
+    puts [format "settle_%s_us = %.5f" $variant [dict get $result settle_us]]
 }
 
 cli::run fixed_gate_settle [info script]
