@@ -102,13 +102,24 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=MZ
-w=2.1u
+w=1.8u
 l=1u
-ng=7
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RZP
+w=0.5e-6
+l=38.6e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l40 sig_type=std_logic lab=miller}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l41 sig_type=std_logic lab=n1}
 C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CC
 model=cap_cmim
 w=18e-6
@@ -161,7 +172,9 @@ T {matched to m3} 250 25 0 0 0.2 0.2 {}
 T {gm6 350 uS at 35 uA, its pole sits on} 650 25 0 0 0.2 0.2 {}
 T {the replica-set zero, 3u fingers like m6r} 650 45 0 0 0.2 0.2 {}
 T {35 uA, seven half vbp units} 650 -325 0 0 0.2 0.2 {}
-T {7 fingers of mzr set rz = 2.3/gm6,} 450 -195 0 0 0.2 0.2 {}
+T {6 fingers of mzr set rz near 2.5/gm6,} 450 -195 0 0 0.2 0.2 {}
 T {k = 1 + cl/cc puts the zero on p2 in reset} 450 -175 0 0 0.2 0.2 {}
+T {105 kohm keeps the zero when a low supply turns mz off,} 430 60 0 0 0.2 0.2 {}
+T {and takes 6% of its conductance when running} 430 80 0 0 0.2 0.2 {}
 T {1.5 pF, as small as the gain 4 noise allows, bottom plate on out} 830 -165 0 0 0.2 0.2 {}
 T {18u x 55.47u fits the 20 um column} 830 -145 0 0 0.2 0.2 {}
