@@ -36,11 +36,13 @@ build/benches/ota_shorted.spice: build/netlists/ota.spice
 
 layout: setup $(LAYOUTS:%=build/layout/%.gds)
 
-# each script draws its cell and writes build/layout/CELL.gds
-build/layout/%.gds: layout/%.tcl
+# each script draws its cell and writes build/layout/CELL.gds. Magic leaves EXTBlock and nSD off
+# the poly resistors that it writes, so they are added to the GDS afterwards.
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
 	@mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py $@ || { rm -f $@; exit 1; }
 
 # the kit's latch-up and wide-metal rules, measured by the project on every drawn cell
 rules: layout

@@ -124,6 +124,23 @@ proc jumper {x1 x2 y} {
     rect m4 [expr {$x1 - 0.25}] [expr {$y - 0.25}] [expr {$x2 + 0.25}] [expr {$y + 0.25}]
 }
 
+# A straight rhigh standing up the strip from (x, y), with no ring and metal2 pads on both ends.
+# The generator puts the origin at the centre of the body and its two 0.43 um heads. The centre
+# line and the heights of the two pads are returned.
+proc resistor {name x y w l} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rhigh $name w $w l $l bar 0 guard 0 doports 0
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    set cx [expr {$x + $w / 2.0}]
+    set cy [expr {$y + $l / 2.0 + 0.43}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    identify $name
+    return [list $cx [expr {$y + 0.19}] [expr {$y + $l + 0.67}]]
+}
+
 proc every {from to {step 2}} {
     set list {}
     for {set i $from} {$i <= $to} {incr i $step} {lappend list $i}
@@ -166,23 +183,32 @@ rect m4 [expr {$out_x - 0.3}] [expr {$out_low - 0.3}] [expr {$out_x + 0.3}] [exp
 via 4 $out_x $out_low
 via 3 $out_x $out_low
 
-# nulling device: dummy, seven mz fingers, dummy. the contacts of the 0.3 um strips alone are
+# rzp across mz, up the free left edge from the landing to the height of the mirror. it keeps a
+# zero when a low supply turns mz off.
+lassign [resistor rzp 0.6 [expr {$y1 + 0.5}] 0.5 38.6] rzp_x rzp_low rzp_high
+rect m2 [expr {$rzp_x - 0.18}] [expr {$rzp_low - 0.1}] [expr {$tail_x + 0.145}] [expr {$rzp_low + 0.1}]
+via 2 $tail_x $rzp_low
+rect m2 [expr {$rzp_x - 0.25}] [expr {$rzp_high - 0.25}] [expr {$rzp_x + 0.25}] [expr {$rzp_high + 0.25}]
+via 2 $rzp_x $rzp_high
+column $rzp_x $rzp_high $rzp_high
+
+# nulling device: dummy, six mz fingers, dummy. the contacts of the 0.3 um strips alone are
 # under the metal1 area rule, so each strip's metal1 is drawn on to the right.
-set top [device mz sg13_hv_nmos $cx [expr {$y2 + 1.0}] 0.3 1 9]
-foreach i [every 0 9 1] {
+set top [device mz sg13_hv_nmos $cx [expr {$y2 + 1.0}] 0.3 1 8]
+foreach i [every 0 8 1] {
     set y [strip mz $i]
     rect m1 [expr {[diffusion mz -1] + 0.045}] [expr {$y - 0.15}] [expr {[diffusion mz 1] + 0.3}] [expr {$y + 0.15}]
 }
-taps mz {0 1 3 5 7} $tail_x
-taps mz {2 4 6 8 9} $n1_x
-gates mz [every 1 7 1] [pad mz]
+taps mz {0 1 3 5 7 8} $tail_x
+taps mz {2 4 6} $n1_x
+gates mz [every 1 6 1] [pad mz]
 dummy mz 0 0
-dummy mz 8 9
+dummy mz 7 8
 ring_tap mz [gate mz 0] $rail_x
-set miller_top [strip mz 7]
+set miller_top [strip mz 8]
 set vss_low [gate mz 0]
 set n1_low [strip mz 2]
-set vrz_y [list [gate mz 1] [gate mz 7]]
+set vrz_y [list [gate mz 1] [gate mz 6]]
 
 # second stage: dummy, seven m6 fingers, dummy
 set top [device m6 sg13_hv_nmos $cx [expr {$top + 1.5}] 3 1 9]
@@ -256,6 +282,7 @@ column $mirror_x $mirror_low $mirror_top
 column $out_x $out_low $out_top
 column $vbp_x $vbp_low $vbp_top
 column [pad mz] {*}$vrz_y
+jumper $rzp_x $n1_x $rzp_high
 
 # ports
 tag vdd m3 [expr {$rail_x - 0.25}] [expr {$vdd_top - 0.25}] [expr {$rail_x + 0.25}] [expr {$vdd_top + 0.25}]
