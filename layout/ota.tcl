@@ -183,8 +183,7 @@ rect m4 [expr {$out_x - 0.3}] [expr {$out_low - 0.3}] [expr {$out_x + 0.3}] [exp
 via 4 $out_x $out_low
 via 3 $out_x $out_low
 
-# rzp across mz, up the free left edge from the landing to the height of the mirror. it keeps a
-# zero when a low supply turns mz off.
+# rzp across mz, one straight piece up the free left edge from the landing to the mirror
 lassign [resistor rzp 0.6 [expr {$y1 + 0.5}] 0.5 38.6] rzp_x rzp_low rzp_high
 rect m2 [expr {$rzp_x - 0.18}] [expr {$rzp_low - 0.1}] [expr {$tail_x + 0.145}] [expr {$rzp_low + 0.1}]
 via 2 $tail_x $rzp_low
@@ -192,8 +191,9 @@ rect m2 [expr {$rzp_x - 0.25}] [expr {$rzp_high - 0.25}] [expr {$rzp_x + 0.25}] 
 via 2 $rzp_x $rzp_high
 column $rzp_x $rzp_high $rzp_high
 
-# nulling device: dummy, six mz fingers, dummy. the contacts of the 0.3 um strips alone are
-# under the metal1 area rule, so each strip's metal1 is drawn on to the right.
+# nulling device: dummy, six mz fingers, dummy. both dummies sit on miller, where lvs drops them.
+# the contacts of the 0.3 um strips alone are under the metal1 area rule, so each strip's metal1
+# is drawn on to the right.
 set top [device mz sg13_hv_nmos $cx [expr {$y2 + 1.0}] 0.3 1 8]
 foreach i [every 0 8 1] {
     set y [strip mz $i]
