@@ -37,7 +37,8 @@ set num_threads=1
 optran 1 1 1 0 10u 0
 op
 
-* the probes name schematic devices, so this deck runs on the schematic netlists alone
+* the probes name schematic devices, so this deck runs on the schematic netlists alone. r_z is
+* that of mz alone: the 105 kohm rhigh across it lowers the nulling resistance by 5 to 8% more.
 let out_v = v(out)
 let vrz_v = v(xcore.vrz)
 let rz_gm6 = @n.xcore.xota.xm6.nsg13_hv_nmos[gm] / @n.xcore.xota.xmz.nsg13_hv_nmos[gds]

@@ -188,3 +188,8 @@ Fixed-gate columns failed together
 ----------------------------------
 
 With the R_Z = 0 column added, the fixed-gate loop bench held three columns in one matrix, and its hold-phase operating point failed at ff_cold, ff_cold_wcs and fs_cold_3v6 in code 1, as did the two-column R_Z·gm6 bench at sf_cold_3v6 (``make fixed-gate JOBS=2`` at commit f4cf41c). Newton, gmin and source stepping all stalled on the high-impedance x and bank nodes, and a change of 1 um in the divider's length was enough to make a deck fail or pass (scratch runs of the failing decks). Each failure voided the figures of every column of its run. Each column alone converged at all of these points and lengths (scratch runs of the failing decks), so every fixed-gate testbench now runs one column, chosen by its parameter column, and all 576 runs of the next ``make fixed-gate`` reached an operating point.
+
+The lean reset loop rang while the supply ramped
+------------------------------------------------
+
+After the loop was made lean, one startup run with a 1 ms ramp took 173 s instead of about 5 s, and the sign-off with its planted start-up faults took 31 min (``signoff run signoff/armreadout.toml --release`` at commit f62c2f9, SIGNOFF PASS). The reset loop, held closed through the ramp, rang at about 230 kHz with 80 mV at out while the supply passed from 1.0 to 1.6 V (the startup testbench with the supply held at 1.2 and 1.4 V, tt, schematic). Below about 1.6 V vrz follows vdd and MZ, whose source sits near 0.5 V on n1, turns off, so R_Z is open, Cc no longer compensates and the two-stage loop oscillates. A 105 kohm rhigh across MZ keeps a zero there, takes 6% of R_Z's conductance when running, and MZ went from seven to six fingers to keep k. The same testbench then showed no ringing from 1.1 to 1.8 V at any locked corner, and the 1 ms ramp at tt ran in 3.4 s (schematic, commit 46df264).
