@@ -1,9 +1,9 @@
 armreadout column readout amplifier
 ===================================
 
-armreadout reads one column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) stage with a gain of 4 on IHP SG13G2, built from sg13_hv devices and kit passives on one 3.0 to 3.6 V supply, and is placed once in every column. It samples the pixel's reset level while its OTA is autozeroed, then amplifies the step that the charge transfer makes on the column line and drives the next stage's 1 pF sampling capacitor.
+armreadout reads one column of a CMOS image sensor. It is a switched-capacitor correlated double sampling (CDS) stage on IHP SG13G2 with a gain of 8, 4, 2 or 1, set by three static code inputs, built from sg13_hv devices and kit passives on one 3.0 to 3.6 V supply, and is placed once in every column of a 20 um pitch. It samples the pixel's reset level while its OTA is autozeroed, then amplifies the step that the charge transfer makes on the column line and drives the next stage's 1 pF sampling capacitor. Gain 4 is the mode of the specification, and its rows are the locked ones.
 
-The OTA is a two-stage Miller amplifier whose nulling resistor R_Z is an NMOS (MZ) in triode. Its gate voltage vrz comes from rz_bias, a replica of the second stage, so that R_Z tracks 1/gm6 of the output device M6 over process, supply and temperature. The compensation zero then stays where it was placed, and the hold-loop phase margin moves by under 1 deg over the corners.
+The OTA is a two-stage Miller amplifier whose nulling resistor R_Z is an NMOS (MZ) in triode. Its gate voltage vrz comes from rz_bias, a replica of the second stage, so that R_Z tracks 1/gm6 of the output device M6 over process, supply and temperature. The loop is sized lean, with a 35 uA second stage, so that the zero that R_Z sets cancels the second pole of the reset (autozero) loop. That loop is the fastest one, with the OTA driving the sampling capacitors and the next stage's load in unity feedback, and without the zero it is left with under 30 deg of phase margin.
 
 Block diagram
 -------------
@@ -20,7 +20,8 @@ Block diagram
   |  col --+---------- Cs (8 x 125 fF) ---- x ---- inn            |
   |        |                                |   ota ----+-- out --+--> next stage (1 pF)
   |        |                  vref -------------- inp   |         |
-  |        |                                x -- Cf (2 x 125 fF) -+
+  |        |                                x -- Cf0 (125 fF) ----+
+  |        |        cf1, cf2, cf4 --> x -- bank (1, 2, 4 x 125 fF) +
   |        |                                x -- reset gate ------+
   +--------+------------------------------------------------------+
         pixel source follower and 2 pF column line (sensor)
@@ -32,13 +33,13 @@ Block diagram
    * - Cell
      - Contents
    * - gm_bias
-     - Beta-multiplier constant-gm bias (K = 4, rppd source resistor, NMOS cascodes) with a start-up that injects 9.4 to 28.0 uA only while the loop is at zero current (``make crossings`` at commit 6949007, over the corners and crossings). Reference current 10 uA at tt by design.
+     - Beta-multiplier constant-gm bias (K = 4, rppd source resistor, NMOS cascodes) with a start-up that injects current only while the loop is at zero current. Reference current 10 uA at tt by design.
    * - rz_bias
-     - One vbp copy of 10 uA into a diode replica of the nulling device stacked on a one-finger replica of M6 at M6's current density. Drawn.
+     - Half a vbp copy, 5 uA, into a diode replica of one MZ finger stacked on a one-finger replica of M6 at M6's current density. Drawn.
    * - ota
-     - PMOS input pair, NMOS mirror, 40 uA tail, M6 common source at 100 uA, M7 load, triode nulling device MZ, 2 pF cap_cmim Miller capacitor. Drawn, with a common-centroid input pair, an interdigitated mirror and dummies.
+     - PMOS input pair, NMOS mirror, 37.5 uA tail, M6 common source at 35 uA, M7 load, triode nulling device MZ of six 0.3 um fingers with a 105 kohm rhigh across it, 1.5 pF cap_cmim Miller capacitor. The rhigh keeps a compensation zero while a supply below about 1.6 V turns MZ off during power-up, and takes 5 to 8% of the nulling conductance when the column runs. Drawn as a 20 um wide strip, with a common-centroid input pair and mirror and dummies.
    * - cds
-     - Cs of 8 and Cf of 2 separate 125 fF cap_cmim units, a reset transmission gate from x to out with a half-size dummy on x, and reset buffers.
+     - Cs of 8 separate 125 fF cap_cmim units, one feedback unit Cf0 always from x to out, and a bank of sections of 1, 2 and 4 units. A section that is on reaches x through a transmission gate, and one that is off has its x-side plate tied to out by a second gate, so that it holds no charge and loads nothing. The bottom plate of every feedback unit is on out. The cell also holds the reset transmission gate across the whole bank with a half-size dummy on x, the reset buffers, and the inverters that make the code's complements.
    * - column_source
      - Cascoded 10 uA NMOS sink mirrored from vbn, with its cascode bias from a 5 uA branch fed by vbp.
 
@@ -67,9 +68,53 @@ Ports
    * - reset
      - input
      - autozero phase, active high, full-swing logic level
+   * - cf1, cf2, cf4
+     - input
+     - gain code, static full-swing levels held for a frame. A change takes effect when reset is next high.
    * - out
      - output
-     - vref + 4 x column step, 0.8 to 2.0 V, into the next stage's 1 pF
+     - vref + gain x column step, into the next stage's 1 pF
+
+Gain modes
+----------
+
+Cs is 8 units and the feedback capacitance is 1 + cf1 + 2 cf2 + 4 cf4 units, so the gain is 8/(1 + code) with code = cf1 + 2 cf2 + 4 cf4. The four modes are below. The codes between them (gains 8/3, 1.6, 1.33 and 1.14) work the same way and are tested at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - cf4 cf2 cf1
+     - Code
+     - Column step
+     - Output
+     - Test step at out
+   * - gain 8
+     - 0 0 0
+     - 0
+     - 0 to 0.15 V
+     - 0.8 to 2.0 V
+     - 1 V
+   * - gain 4
+     - 0 0 1
+     - 1
+     - 0 to 0.3 V
+     - 0.8 to 2.0 V
+     - 1 V
+   * - gain 2
+     - 0 1 1
+     - 3
+     - 0 to 0.6 V, the column starting at 1.5 V or more
+     - 0.8 to 2.0 V
+     - 1 V
+   * - gain 1
+     - 1 1 1
+     - 7
+     - 0 to 0.6 V, the column starting at 1.5 V or more
+     - 0.8 to 1.4 V
+     - 0.6 V
+
+The column sink stays saturated down to a column level near 0.9 V, so the column can fall by about 0.6 V from a start at 1.5 V. At gain 1 that range, not the OTA, limits the output to 0.6 V, about half of what the next stage can take. The testbenches start the column of gains 2 and 1 from a floating-diffusion reset of 2.9 V instead of 2.6 V, which puts it at 1.74 V or more at every locked corner and at 1.71 V or more at the crossings (``make crossings`` at commit 7cb0d07).
 
 Timing
 ------
@@ -86,13 +131,13 @@ A row takes 3.0 us. reset is high from the start of the row, with the row select
    col                                 \___________________________________
                                          column step dVcol
                                           ______________________________
-   out          _________________________/  vref + offset + 4 x dVcol
+   out          _________________________/  vref + offset + gain x dVcol
                  vref + offset
                  _________________________________________________
    sample       _|                                                |_________
                                                     next stage holds out
 
-The sample signal belongs to the next stage and is shown for its timing only.
+The sample signal belongs to the next stage and is shown for its timing only. The code may change while reset is high. The reset gate then clears every section that the new code switches in, and a row read right after a change from gain 1 to gain 8, or back, is as accurate as any other (the mode_change row).
 
 Operating conditions
 --------------------
@@ -109,22 +154,24 @@ Operating conditions
    * - Reference vref
      - 0.8 V, behind 200 ohm
    * - Column step dVcol
-     - 0 to 0.3 V (output 0.8 to 2.0 V)
+     - as in the table of gain modes
    * - Column line
      - 2 pF, pixel source follower at the column source's 10 uA
    * - Load
      - 1 pF sampling capacitor behind the next stage's transmission gate
-   * - Clocks
+   * - Clocks and code
      - full-swing, 2 ns edges, behind 1 kohm
 
-Each instance holds its own bias, so the columns of a sensor share only vdd, vss, vref and reset. Supply power is 0.622 mW a column at tt, with the bias and the column current source and without the pixel.
+Each instance holds its own bias, so the columns of a sensor share only vdd, vss, vref, reset, cf1, cf2 and cf4. Supply power is 0.380 mW a column at tt, with the bias and the column current source and without the pixel.
 
 The sign-off corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with resistors, capacitors and bipolars at wcs for ss and bcs for ff. The startup row adds both supply ends, both temperature ends and supply ramps of 1 us and 1 ms at each corner.
 
 Results
 -------
 
-Every figure in this section comes from one run, ``signoff run signoff/armreadout.toml --release`` at commit 5738c4a, at the corner named. The OTA and rz_bias are simulated from their capacitance-only extraction in every row, and gm_bias, cds and column_source from their schematics, with the estimated wire loads of armreadout_core on x, out and col. The model row compares the real-number model with those same transistors. Note that signoff labels every row "met on the schematic" and writes netlist = schematic in its values.csv, which is wrong for the two drawn cells. That is a tool row of signoff/pending (signoff_extracted_label), and this table gives the netlists instead.
+Every figure in this section comes from one run, ``signoff run signoff/armreadout.toml --release`` at commit 7cb0d07, at the corner named. The OTA and rz_bias are simulated from their capacitance-only extraction in every row, and gm_bias, cds and column_source from their schematics, with the estimated wire loads of armreadout_core on x, out and col. The model rows compare the real-number model with those same transistors. Note that signoff labels every row "met on the schematic" and writes netlist = schematic in its values.csv, which is wrong for the two drawn cells. That is a tool row of signoff/pending (signoff_extracted_label), and this section gives the netlists instead.
+
+The rows of the specification run at gain 4.
 
 .. list-table::
    :header-rows: 1
@@ -138,105 +185,158 @@ Every figure in this section comes from one run, ``signoff run signoff/armreadou
      - From
    * - function_typical (read error)
      - at most 25 mV
-     - 0.173 mV
-     - 0.173 mV
+     - 0.795 mV
+     - 0.795 mV
      - tt
      - transistors, ota and rz_bias extracted
    * - function (read error)
      - at most 25 mV
-     - 0.173 mV
-     - 1.234 mV
-     - ss_hot
+     - 0.795 mV
+     - 2.238 mV
+     - ff_cold
      - transistors, ota and rz_bias extracted
    * - settling to 0.1% of a 1 V step
      - at most 1.5 us
-     - 0.571 us
-     - 0.714 us
+     - 0.439 us
+     - 0.550 us
      - ss_hot
      - transistors, ota and rz_bias extracted
    * - settling_fast (stretch)
      - at most 1.0 us
-     - 0.571 us
-     - 0.714 us
+     - 0.439 us
+     - 0.550 us
      - ss_hot
      - transistors, ota and rz_bias extracted
    * - gain
      - 3.96 to 4.04
-     - 3.9986
-     - 3.9985
-     - ss_hot
+     - 3.9994
+     - 3.9987
+     - ff_cold
      - transistors, ota and rz_bias extracted
    * - phase_margin (hold loop)
      - at least 60 deg
-     - 91.9 deg
-     - 91.4 deg
+     - 96.0 deg
+     - 95.1 deg
      - ff_cold
      - transistors, ota and rz_bias extracted
    * - reset_phase_margin
      - at least 45 deg
-     - 72.3 deg
-     - 71.0 deg
+     - 77.5 deg
+     - 74.9 deg
      - ff_cold
      - transistors, ota and rz_bias extracted
    * - startup (reference 20 us after a supply ramp and after a start from zero current)
      - 4 to 25 uA
-     - 9.11 to 11.60 uA (-20 and 85 C)
+     -
      - 8.03 and 13.34 uA
      - ss_cold, 3.0 V, -20 C, 1 ms ramp; ff_cold, 3.6 V, 85 C, 1 us ramp
      - transistors, ota and rz_bias extracted
    * - noise (estimate at 85 C)
      - at most 250 uV
-     - 173.2 uV
-     - 177.6 uV
+     - 179.6 uV
+     - 185.6 uV
      - ff_cold
      - transistors (.noise), ota and rz_bias extracted
    * - offset, sigma of 30 mismatch samples
      - at most 3 mV
-     - 0.304 mV (mean 0.114 mV)
+     - 0.315 mV
      -
      - tt
      - transistors, ota and rz_bias extracted
    * - power
      - at most 1.3 mW
-     - 0.622 mW
+     - 0.380 mW
      -
      - tt
      - transistors, ota and rz_bias extracted
    * - model (model against transistors)
      - at most 2 mV
-     - 0.0070 mV
-     - 0.1056 mV
+     - 0.0408 mV
+     - 0.1306 mV
      - ff_cold
      - real-number model against transistors, ota and rz_bias extracted
    * - phase_margin_spread_deg (goal, stretch value 5 deg)
      -
-     - 0.93 deg
+     - 1.51 deg
      -
      -
      - transistors, ota and rz_bias extracted
 
-The run ends in SIGNOFF PASS. Its planted faults fail their rows as they must: startup_never_releases and startup_never_engages fail the startup row, and model_slip_reset_pmos_gate fails the model row. Note that the noise figure is an estimate, because ngspice has no periodic noise analysis. It adds, in power and referred to the input, the reset-phase noise of x against the column scaled by (Cs + Cx)/Cs, the hold-phase output noise divided by the gain, and kT/C of the 1 pF output sample divided by the gain, all at 85 C. It counts the IP's own blocks only, and prints the testbench's pixel follower, rig resistors and next-stage switch apart. At tt the blocks give, input-referred, 116.3 uV from the OTA, 116.5 uV from gm_bias, 37.0 uV from the CDS switches, 34.9 uV from the column source and 5.8 uV from rz_bias.
+The project's rows of the gain modes run every mode at every corner, from the same transistors and the same run. Each cell gives the worst figure and its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - Row
+     - Limit
+     - Gain 8
+     - Gain 4
+     - Gain 2
+     - Gain 1
+   * - gain_modes (gain over its nominal)
+     - 0.99 to 1.01
+     - 0.99938 (ff_cold)
+     - 0.99967 (ff_cold)
+     - 0.99983 (ff_cold)
+     - 0.99988 (ff_cold)
+   * - function_modes (read error at the mode's test step)
+     - at most 25 mV
+     - 5.80 mV (ff_cold)
+     - 2.238 mV (ff_cold)
+     - 0.810 mV (ss_hot)
+     - 0.948 mV (ss_hot)
+   * - settling_modes (to 0.1% of the mode's test step)
+     - at most 1.5 us, stretch 1.0 us
+     - 0.880 us (ss_hot)
+     - 0.550 us (ss_hot)
+     - 0.438 us (ss_cold)
+     - 0.415 us (ss_cold)
+   * - phase_margin_modes (hold loop)
+     - at least 60 deg
+     - 93.7 deg (ff_cold)
+     - 95.1 deg (ff_cold)
+     - 94.2 deg (ff_cold)
+     - 89.9 deg (ff_cold)
+   * - noise estimate at 85 C
+     - 250 uV at gains 8 and 4, 500 uV at gain 2, 1 mV at gain 1
+     - 173.9 uV (ff_cold)
+     - 185.6 uV (ff_cold)
+     - 214.4 uV (ff_cold)
+     - 284.5 uV (ff_cold)
+   * - model_modes (tt only)
+     - at most 2 mV
+     - 0.0134 mV
+     - the locked model row
+     - 0.0199 mV
+     - 0.0045 mV
+
+At tt the four modes settle in 0.699, 0.439, 0.358 and 0.330 us and read errors of 2.741, 0.795, 0.173 and 0.594 mV, from gain 8 to gain 1. The four other codes read 0.99988 to 0.99992 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 or back, leaves the second row's read error at 5.63 mV at worst (mode_change, ff_cold, into gain 8), within 0.08 mV of the same row read without a change. Supply power at tt is 0.380 mW against the project's own bound of 0.45 mW (power_lean).
+
+The noise is higher at the low gains because the hold-phase output noise and the output sample are divided by a smaller gain. Gain 8 settles slowest, because its feedback factor is the smallest and its hold loop crosses lowest (1.47 MHz at ss_hot, 1.86 MHz at tt), and the zero of the nulling device slows its dominant settling a little more. The hold-loop margin is least at gain 1, whose feedback factor of about 0.45 brings the crossover closest to the second pole.
+
+The run ends in SIGNOFF PASS. Its planted faults fail their rows as they must: bank_section_short_of_a_unit (the bank's 4-unit section drawn with three units) fails gain_modes at gain 1, startup_never_releases and startup_never_engages fail the startup row, and model_slip_reset_pmos_gate fails the model row. Note that the noise figure is an estimate, because ngspice has no periodic noise analysis. It adds, in power and referred to the input, the reset-phase noise of x against the column scaled by (Cs + Cx)/Cs, the hold-phase output noise divided by the gain, and kT/C of the 1 pF output sample divided by the gain, all at 85 C. It counts the IP's own blocks only, and prints the testbench's pixel follower, rig resistors and next-stage switch apart. At tt and gain 4 the blocks give, input-referred, 128.0 uV from the OTA, 113.9 uV from gm_bias, 36.2 uV from the column source, 35.7 uV from the CDS switches and 2.2 uV from rz_bias.
 
 The two drawn cells pass a sign-off of their own at the same commit, each with the hold-loop phase margin of the whole column with that cell alone extracted (``signoff run signoff/ota.toml --release`` and ``signoff/rz_bias.toml --release``, SIGNOFF PASS each). The project's own measurement of LU.b and the wide-metal spacing (``make rules``) passes on both, where the kit's deck as signoff runs it does not measure these rules fully (the tool rows kit_drc_lu_b and kit_drc_wide_metal of signoff/pending).
 
-The rows of the column, gain, loop, start-up and noise testbenches also hold at the crossings of the specification's ranges, which ``make crossings`` runs outside CI (at commit 6949007, recorded in Crossings and mismatch). The model, offset and power rows were not run at the crossings. The gain over 30 mismatch samples at tt reads 3.9905 to 4.0046, with a mean of 3.9984 and a sigma of 0.0034 (``make gain-mismatch`` at commit b51dabf, OTA and rz_bias extracted).
+The rows of the column, gain, loop, start-up and noise testbenches also hold in every mode at the crossings of the specification's ranges, which ``make crossings`` runs outside CI (at commit 7cb0d07, recorded in Crossings and mismatch). The model, offset and power rows were not run at the crossings. Over 30 mismatch samples at tt the gain reads 3.9892 to 4.0072 at gain 4 (sigma 0.106%), and 0.99627 to 1.00148 of its nominal at gain 8 (sigma 0.128%) and 0.99860 to 1.00125 at gain 1 (sigma 0.060%) (``make gain-mismatch`` at commit 7cb0d07, OTA and rz_bias extracted).
 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (scripts/plots.tcl and the gnuplot scripts in scripts/plots/) from the folders of the run above, and of ``make gain-mismatch`` and ``make fixed-gate`` at commit b51dabf, whose circuits and testbenches are those of the run above.
+The plots are drawn by ``make plots`` (scripts/plots.tcl and the gnuplot scripts in scripts/plots/) from the folders of the run above, and of ``make gain-mismatch`` and ``make fixed-gate`` at the same commit.
 
 .. figure:: plot_settling.png
 
-   Output settling of a 1 V step after the transfer edge at every corner, as the deviation from the final value in percent of the step, with the 0.1% band (column testbench).
+   Output settling of a 1 V step at gain 4 after the transfer edge at every corner, as the deviation from the final value in percent of the step, with the 0.1% band (column testbench).
 
 .. figure:: plot_loop.png
 
-   Hold-loop gain and phase at every corner (hold_loop testbench, loop broken at the OTA output).
+   Hold-loop gain and phase at gain 4 at every corner (hold_loop testbench, loop broken at the OTA output).
 
 .. figure:: plot_noise.png
 
-   Input-referred noise estimate by block at 85 C at every corner (noise testbench and its estimate).
+   Input-referred noise estimate by block at gain 4 and 85 C at every corner (noise testbench and its estimate).
 
 .. figure:: plot_model.png
 
@@ -296,61 +396,110 @@ The figures below are at gain 4, from the release run named above.
      - ff_cold
    * - gain
      -
+     - 3.99915
+     - 3.99906
+     - 3.99926
      - 3.99860
-     - 3.99853
-     - 3.99878
-     - 3.99887
    * - offset_mv
      - mV
-     - 0.1698
-     - -0.9219
-     - -0.1435
-     - 1.2802
+     - 0.9879
+     - -0.2767
+     - 0.3921
+     - 2.4725
    * - tau_ns
      - ns
-     - 65.191
-     - 82.534
-     - 75.694
-     - 50.618
+     - 46.781
+     - 59.543
+     - 54.025
+     - 35.776
    * - slew_v_per_us
      - V/us
-     - 7.359
-     - 5.892
-     - 6.039
-     - 9.183
+     - 8.804
+     - 7.088
+     - 7.265
+     - 10.938
    * - error_mv (model against transistors)
      - mV
-     - 0.0070
-     - 0.0089
-     - 0.0062
-     - 0.1056
+     - 0.0408
+     - 0.0076
+     - 0.0174
+     - 0.1306
 
-The parameters come from block runs that the model testbench makes at each corner through the signed-off netlists, the OTA and rz_bias extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient, drives the model with that run's own column voltage, vref and reset, and gives error_mv as the worst difference of the two outputs at the nine sampling instants. The model follows the settled output, not the transient: during the large rows it differs from the transistors by up to about 23 mV, and by less than 0.05 mV from 0.5 us after the transfer edge.
+At tt the other modes take these parameters from the same run (model_modes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - gain 8
+     - gain 2
+     - gain 1
+   * - gain
+     -
+     - 7.99693
+     - 1.99975
+     - 0.99992
+   * - offset_mv
+     - mV
+     - 3.1135
+     - -0.0583
+     - -0.5481
+   * - tau_ns
+     - ns
+     - 86.216
+     - 26.253
+     - 17.727
+   * - slew_v_per_us
+     - V/us
+     - 6.756
+     - 6.566
+     - 3.304
+   * - error_mv (model against transistors)
+     - mV
+     - 0.0134
+     - 0.0199
+     - 0.0045
+
+The parameters come from block runs that the model testbench makes at each corner through the signed-off netlists, the OTA and rz_bias extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient, drives the model with that run's own column voltage, vref and reset, and gives error_mv as the worst difference of the two outputs at the nine sampling instants. The model follows the settled output, not the transient: during the large rows at tt and gain 4 it differs from the transistors by up to 25.9 mV, and by less than 0.05 mV from 0.5 us after the transfer edge.
 
 The testbench takes the gain code from the sign-off row (SIGNOFF_CODE, code 1 when unset) and makes the same three runs at that code, with the levels scaled to the mode as in benches/parts/gain_code.spice. The floating-diffusion reset is 2.9 V for gains under 4, the step run falls by the mode's test step (0.6 V at out for gains under 1.5, 1 V otherwise), the gain rows fall by 0.2 and 1 times that step, and the ramp falls in eight equal steps to 1.2 times it, every level rounded to 1 mV. At code 1 these are the levels given above. The project row model_modes runs gains 8, 2 and 1 at tt.
 
-Replica bias against a fixed gate
----------------------------------
+Replica bias against a fixed gate and R_Z = 0
+---------------------------------------------
 
-The replica bias is what sets armreadout apart, so it has its own comparison. Testbenches outside the sign-off place beside the replica-biased column a copy in which rz_bias is left out and vrz comes from a divider of two rppd resistors from vdd, set to the replica's vrz at tt (2.3555 V, about 10 uA). ``make fixed-gate`` runs both at the four locked corners and the fourteen crossings of the specification's ranges. R_Z·gm6 is probed on the schematic netlists, and the phase margin and the settling run with the OTA and rz_bias extracted.
+The replica bias is what sets armreadout apart, so it has its own comparison. Testbenches outside the sign-off run the replica-biased column beside two copies that exist only there: one in which rz_bias is left out and vrz comes from a divider of two rppd resistors from vdd, set to the replica's vrz at tt (2.0831 V, 5 uA), and one in which MZ is shorted (R_Z = 0). ``make fixed-gate`` runs the three in the reset loop, the hold loop of every mode and the column's settling in every mode, at the four locked corners and the fourteen crossings. At commit 7cb0d07 it gave the worst figures below, every one from the schematic netlists. The 105 kohm rhigh across MZ is in all three, and the R_Z = 0 copy shorts it with MZ.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Row
      - Replica bias
      - Fixed gate
-   * - R_Z·gm6
-     - 1.156 to 1.276
-     - 0.609 to 3.132
-   * - Hold-loop phase margin
-     - 91.44 to 92.36 deg (spread 0.93 deg)
-     - 90.58 to 95.81 deg (spread 5.23 deg)
-   * - Settling to 0.1% of a 1 V step
-     - 0.451 to 0.714 us
-     - 0.447 to 0.729 us
+     - R_Z = 0
+   * - Reset-loop phase margin
+     - at least 45 deg
+     - 78.2 deg (ff_hot_3v0_bcs)
+     - 39.0 deg (ss_cold_bcs)
+     - 27.0 deg (sf_cold_3v0)
+   * - Hold-loop phase margin, gain 1
+     - at least 60 deg
+     - 92.3 deg (ff_hot_3v0_bcs)
+     - 66.5 deg (ss_cold_bcs)
+     - 59.3 deg (sf_cold_3v0)
+   * - Settling to 0.1% of the step, gain 8
+     - at most 1.5 us
+     - 0.892 us (ss_hot)
+     - 0.970 us (ss_hot)
+     - 0.820 us (ss_hot)
+   * - R_Z·gm6 of MZ
+     -
+     - 2.577 to 2.724
+     - 1.210 to 10.54
+     -
 
-With the fixed gate, R_Z·gm6 leaves the aim of 1.0 to 2.0 at 8 of the 18 corners, above 2 at ss_hot, ss_cold_bcs, ss_hot_bcs and sf_hot_3v0, and below 1 at ff_cold, ff_cold_wcs, sf_cold_3v6 and fs_cold_3v6, all cold and at 3.6 V. The Miller loop of this OTA has so much margin that the fixed gate still misses no row of the specification. What the replica buys here is a compensation zero that stays where it was placed, and a phase margin that moves by under 1 deg, where the fixed gate moves it by 5.2 deg over the corners and crossings. The figures come from ``make fixed-gate`` at commit b51dabf, and the table of every corner is in Replica bias against a fixed gate.
+Without its zero the reset loop has 27 to 29 deg of margin at every corner and crossing, and the gain-1 hold loop misses 60 deg at 7 of the 18. A fixed gate, set to the replica's vrz at tt, moves the zero so far that the reset loop misses its 45 deg at slow MOS with best-case passives (ss_cold_bcs) in every mode, where R_Z·gm6 reads 10.5. What the replica buys is a reset-loop margin of 78.2 deg or more at every corner and crossing with a second stage of 35 uA, because its zero stays on the second pole that the lean stage leaves near the crossover. Settling is the one figure that the zero slows, by a few percent in every mode, as the budget of the lean loop counted. The table of every corner and code is in Replica bias against a fixed gate and R_Z = 0.
 
 .. figure:: plot_rz_gm6.png
 
@@ -359,29 +508,34 @@ With the fixed gate, R_Z·gm6 leaves the aim of 1.0 to 2.0 at 8 of the 18 corner
 Layout
 ------
 
-The OTA with its Miller capacitor and rz_bias are drawn by Magic Tcl scripts (layout/ota.tcl and layout/rz_bias.tcl, ``make layout``). The OTA has a common-centroid input pair, an interdigitated mirror and dummies, and rz_bias draws each replica device as one finger between two dummies, so that it has the surroundings of an inner finger of the OTA device that it copies. Both cells are simulated from their capacitance-only extraction in every row of the sign-off.
+The column is a strip 20 um wide, the width of two 10 um pixel columns when readouts sit at the top and the bottom of the array. The OTA with its Miller capacitor and rz_bias are drawn to that width by Magic Tcl scripts (layout/ota.tcl and layout/rz_bias.tcl, ``make layout``), tall and narrow, with every device turned so that its fingers stack along the strip. From the bottom up the OTA holds its Miller capacitor, MZ, M6, the mirror, the input pair, M5 and M7, with straight vertical buses beside the rows. The input pair is common-centroid along the strip (a dummy, AABBBBAA twice, a dummy) and so is the mirror (a dummy, ABBA, a dummy), and the Miller capacitor has its bottom plate on out. rz_bias draws each replica device as one finger between two dummies, turned as the OTA rows that it copies, so that it has the surroundings of an inner finger of M6 and MZ. Both cells are simulated from their capacitance-only extraction in every row of the sign-off. gm_bias, cds and column_source are not drawn yet.
 
-The sizes and areas come from the bounding boxes in the release run above, and the phase margins from ``signoff run signoff/ota.toml --release`` and ``signoff/rz_bias.toml --release`` at commit 5738c4a, each with that cell alone extracted and the other leaves schematic, at the four corners.
+The sizes come from the bounding boxes of ``signoff run signoff/ota.toml --release`` and ``signoff/rz_bias.toml --release`` at commit 7cb0d07, and the phase margins from the same runs, each with that cell alone extracted and the other leaves schematic, at the four corners. Each configuration has a row that holds its cell to the 20 um pitch.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Size
+     - Width x height
      - Area
+     - Wiring capacitance
      - Hold-loop phase margin with the cell extracted
    * - ota
-     - 83.2 x 45.6 um
-     - 3790.6 um2
-     - 91.4 to 92.4 deg
+     - 19.2 x 170.05 um
+     - 3265.0 um2
+     - 160.9 fF
+     - 95.1 to 96.6 deg
    * - rz_bias
-     - 6.5 x 23.3 um
-     - 152.2 um2
-     - 92.0 to 92.9 deg
+     - 9.85 x 20.94 um
+     - 206.3 um2
+     - 8.6 fF
+     - 96.0 to 97.4 deg
+
+The kit recommends at most 174800 um² of MIM on a chip (MIM.gR, which its DRC deck does not check). A column holds 2316 um² of it: 1318 um² in the 16 units of 125 fF of Cs and the feedback bank, and 998 um² in the 1.5 pF Miller capacitor. The recommendation therefore allows 75 columns on a chip, and a sensor with more columns, or with the next stage's 1 pF sampling capacitors in MIM as well, exceeds it. Cc was cut from 2 pF to 1.5 pF as far as the gain-4 noise allows, which saved 333 um² a column.
 
 .. figure:: layout_ota.png
 
-   The OTA with its 2 pF Miller capacitor.
+   The OTA with its 1.5 pF Miller capacitor, bottom at the foot of the picture.
 
 .. figure:: layout_rz_bias.png
 

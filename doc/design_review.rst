@@ -125,7 +125,7 @@ The column signed off at gain 4 was reviewed by a pass that read the netlists, d
    * - R17
      - The replica bias changed no figure that matters. With MZ shorted the hold margin fell only from 92 to 90.1 deg and the reset margin from 73.0 to 62.4 deg, and settling at ss_hot moved from 0.714 to 0.708 us, because the loop crossed at 2.3 MHz with gm6/Cc near 64 MHz. The fixed-gate comparison left out the reset loop and R_Z = 0.
      - major
-     - The OTA is re-sized lean: a 37.5 uA tail, M6 at 35 uA (gm6 near 350 uS), Cc of 1.5 pF and rz_bias at 5 uA. R_Z·gm6 is set near 1 + CL/Cc of the reset loop (2.2 to 2.3 over the corners and crossings), so that the zero lies on the reset loop's second pole. With MZ shorted the reset loop then has under 30 deg of margin. Supply power at tt fell from 0.622 to 0.380 mW.
+     - The OTA is re-sized lean: a 37.5 uA tail, M6 at 35 uA (gm6 near 350 uS), Cc of 1.5 pF and rz_bias at 5 uA. R_Z·gm6 is set near 1 + CL/Cc of the reset loop (about 2.5), so that the zero lies on the reset loop's second pole, and a 105 kohm rhigh across MZ keeps a zero while a low supply turns MZ off during power-up. With MZ shorted the reset loop then has under 30 deg of margin. Supply power at tt fell from 0.622 to 0.380 mW.
      - the power_lean row; ``make fixed-gate``, which runs the replica, a fixed gate and R_Z = 0 side by side in the reset loop, the hold loop of every mode and the column's settling, recorded in Replica bias against a fixed gate
    * - R18
      - rz_bias's replica device had 22 mV of saturation margin at ss, 3.0 V, 85 C with best-case passives.
@@ -140,13 +140,13 @@ The column signed off at gain 4 was reviewed by a pass that read the netlists, d
    * - R20
      - Gain 1 could not make a 1 V step, because a 1 V column step from the follower's start near 1.3 V ends below the column sink's saturation. Gain 2 needed 0.5 V from the same start.
      - serious
-     - Each mode has its own test step (0.6 V at out for gain 1, 1 V otherwise), gains 2 and 1 start the column from a floating-diffusion reset of 2.9 V (1.75 V or more at every corner), and the step check of the column testbench takes the mode's step from the deck.
+     - Each mode has its own test step (0.6 V at out for gain 1, 1 V otherwise), gains 2 and 1 start the column from a floating-diffusion reset of 2.9 V (1.74 V or more at every locked corner), and the step check of the column testbench takes the mode's step from the deck.
      - the function_modes and settling_modes rows at every corner; tcltest cases of the settling measurement with a 0.6 V step and with a step that does not match its mode
    * - R21
      - At gain 8 Cf is 125 fF, so 1.25 fF from x to out costs 1% of gain, and cds was still a schematic with an 8 fF wire load to ground.
      - serious
      - The off sections are tied to out, so that they hold no charge and add no load, and their x-side switches are the only coupling from x to them. Tied to vref instead, an off section would load out with up to 875 fF at gain 8. The x-side PMOS and the out-side gates are 0.3 um wide to keep their junctions small. The coupling printed from the extraction comes with the drawn cds.
-     - gain_modes at every corner on the schematic of cds (gain 8 reads 0.9994 to 0.9999 of its nominal); the drawn cds and its coupling stand in signoff/pending
+     - gain_modes at every corner on the schematic of cds (gain 8 reads 0.9994 to 0.9997 of its nominal in ``signoff run signoff/armreadout.toml --release`` at commit 7cb0d07); the drawn cds and its coupling stand in signoff/pending
    * - R22
      - The gain-8 settling budget did not close at ss_hot, with 1.2 MHz at tt falling to 0.95 MHz there and the zero slowing the dominant settling by 6%.
      - major
@@ -155,7 +155,7 @@ The column signed off at gain 4 was reviewed by a pass that read the netlists, d
    * - R23
      - Each column held about 2650 um² of MIM, so 66 columns reach the kit's recommended 174800 um² a chip.
      - major
-     - Cc is cut from 2 pF to 1.5 pF, as far as the gain-4 noise allows (185.0 uV at ff_cold against the 200 uV aim of the budget and the 250 uV limit), which leaves 2316 um² of MIM a column. The datasheet gives the MIM area per column and the column count that the recommendation allows.
+     - Cc is cut from 2 pF to 1.5 pF, as far as the gain-4 noise allows (185.6 uV at ff_cold in the release run at commit 7cb0d07, and 193.7 uV at the worst crossing, against the 200 uV aim of the budget and the 250 uV limit), which leaves 2316 um² of MIM a column. The datasheet gives the MIM area per column and the column count that the recommendation allows.
      - the noise rows; the MIM area per column in the datasheet
 
 Runs in one CI run

@@ -193,3 +193,8 @@ The lean reset loop rang while the supply ramped
 ------------------------------------------------
 
 After the loop was made lean, one startup run with a 1 ms ramp took 173 s instead of about 5 s, and the sign-off with its planted start-up faults took 31 min (``signoff run signoff/armreadout.toml --release`` at commit f62c2f9, SIGNOFF PASS). The reset loop, held closed through the ramp, rang at about 230 kHz with 80 mV at out while the supply passed from 1.0 to 1.6 V (the startup testbench with the supply held at 1.2 and 1.4 V, tt, schematic). Below about 1.6 V vrz follows vdd and MZ, whose source sits near 0.5 V on n1, turns off, so R_Z is open, Cc no longer compensates and the two-stage loop oscillates. A 105 kohm rhigh across MZ keeps a zero there, takes 6% of R_Z's conductance when running, and MZ went from seven to six fingers to keep k. The same testbench then showed no ringing from 1.1 to 1.8 V at any locked corner, and the 1 ms ramp at tt ran in 3.4 s (schematic, commit 46df264).
+
+The first rhigh across MZ was drawn off its wires
+-------------------------------------------------
+
+The first extraction of the OTA with its rhigh found the resistor with both ends unconnected (``signoff extract signoff/ota.toml ota`` after commit 46df264), because the kit's rhigh generator puts the cell's origin at the middle of the resistor, not at its corner. The layout script now places it by its middle. The next sign-off then failed M2.d at the upper end, where the generator's 0.36 x 0.37 um Metal2 pad is under the minimum area and no strap enlarged it (``signoff run signoff/ota.toml``). A 0.5 x 0.5 um Metal2 pad was added there, and Magic's GDS, which leaves nSD and EXTBlock off a rhigh, gets both from layout/resistor_layers.py. The run after that ended in SIGNOFF PASS.

@@ -60,8 +60,8 @@ The figures are read against the rows of the specification, repeated in sweeps/c
      - at least 60 deg
    * - Settling to 0.1%
      - at most 1.5 us, stretch 1.0 us
-   * - R_Z·gm6 (aim of the replica)
-     - 1.0 to 2.0
+   * - R_Z·gm6 of MZ alone (aim of the replica, near 1 + CL/Cc of the reset loop with the rhigh across MZ)
+     - 2.1 to 3.2
 
 Running
 -------
@@ -71,112 +71,110 @@ Running
 Results
 -------
 
-``make fixed-gate JOBS=2`` at commit 72b614e ran the three columns at 18 corners and codes 0, 1, 3 and 7 (576 runs) in 5 min 15 s. The drawn OTA was not yet extracted at the new sizes, so every figure here is from the schematic netlists. Both tables were written by scripts/fixed_gate_table.tcl from that run.
+``make fixed-gate JOBS=8`` at commit 7cb0d07 ran the three columns at 18 corners and codes 0, 1, 3 and 7 (576 runs) in 1 min 23 s, and every run gave its figures. The OTA is the lean one of the sign-off (37.5 uA tail, M6 at 35 uA, Cc of 1.5 pF, MZ of six fingers with the 105 kohm rhigh across it), and every figure here is from the schematic netlists, because the R_Z = 0 copy is made from the OTA's schematic netlist. Both tables were written by scripts/fixed_gate_table.tcl from that run.
 
 .. csv-table:: Worst of each column over the corners, schematic netlists
    :header-rows: 1
 
    "Figure","Code","Replica","At","Fixed gate","At","R_Z = 0","At"
-   "Reset-loop margin (deg), least","0","78.629","ff_cold","36.991","ss_cold_bcs","25.029","sf_cold_3v0"
-   "Reset-loop margin (deg), least","1","78.626","ff_cold","37.182","ss_cold_bcs","25.037","sf_cold_3v0"
-   "Reset-loop margin (deg), least","3","78.609","ff_cold","37.426","ss_cold_bcs","24.953","sf_cold_3v0"
-   "Reset-loop margin (deg), least","7","78.524","ff_cold","38.186","ss_cold_bcs","24.951","sf_cold_3v0"
-   "Reset-loop margin (deg), least","all","78.524","ff_cold, code 7","36.991","ss_cold_bcs, code 0","24.951","sf_cold_3v0, code 7"
-   "Hold-loop margin (deg), least","0","93.541","ff_cold","90.255","ff_cold_wcs","87.122","ff_cold"
-   "Hold-loop margin (deg), least","1","94.953","ff_cold","88.933","ff_cold_wcs","83.042","sf_cold_3v6"
-   "Hold-loop margin (deg), least","3","94.793","ff_cold","84.432","ff_cold_wcs","73.913","sf_cold_3v0"
-   "Hold-loop margin (deg), least","7","91.675","ff_cold","63.218","ss_cold_bcs","59.665","sf_cold_3v0"
-   "Hold-loop margin (deg), least","all","91.675","ff_cold, code 7","63.218","ss_cold_bcs, code 7","59.665","sf_cold_3v0, code 7"
-   "Settling (us), greatest","0","0.98022","ss_hot","1.0766","ss_hot","0.90312","ss_hot"
-   "Settling (us), greatest","1","0.60308","ss_hot","0.69594","ss_hot","0.53389","ss_hot"
-   "Settling (us), greatest","3","0.45723 (3 missing)","ff_cold_wcs","0.55176 (3 missing)","ss_cold","0.4172 (3 missing)","ff_cold_wcs"
-   "Settling (us), greatest","7","0.42797 (1 missing)","ff_cold_wcs","0.49507 (1 missing)","ss_cold","0.40278 (1 missing)","ff_cold_wcs"
-   "Settling (us), greatest","all","0.98022 (4 missing)","ss_hot, code 0","1.0766 (4 missing)","ss_hot, code 0","0.90312 (4 missing)","ss_hot, code 0"
-   "R_Z·gm6, least","all","1.9327","ff_cold_wcs, code 3","0.90773","ff_cold_wcs, code 7","none",""
-   "R_Z·gm6, greatest","all","2.0431","ss_hot_bcs, code 1","7.9096","ss_cold_bcs, code 0","none",""
+   "Reset-loop margin (deg), least","0","78.318","ff_hot_3v0_bcs","38.985","ss_cold_bcs","27.133","sf_cold_3v0"
+   "Reset-loop margin (deg), least","1","78.303","ff_hot_3v0_bcs","39.147","ss_cold_bcs","27.132","sf_cold_3v0"
+   "Reset-loop margin (deg), least","3","78.278","ff_hot_3v0_bcs","39.316","ss_cold_bcs","27.04","sf_cold_3v0"
+   "Reset-loop margin (deg), least","7","78.204","ff_hot_3v0_bcs","39.959","ss_cold_bcs","27.026","sf_cold_3v0"
+   "Reset-loop margin (deg), least","all","78.204","ff_hot_3v0_bcs, code 7","38.985","ss_cold_bcs, code 0","27.026","sf_cold_3v0, code 7"
+   "Hold-loop margin (deg), least","0","94.325","ff_cold","90.998","ff_cold_wcs","87.453","ff_cold"
+   "Hold-loop margin (deg), least","1","96.042","ff_cold","89.943","ff_cold_wcs","83.234","ff_cold"
+   "Hold-loop margin (deg), least","3","95.822","ff_cold","85.424","ff_cold_wcs","73.56","sf_cold_3v0"
+   "Hold-loop margin (deg), least","7","92.283","ff_hot_3v0_bcs","66.52","ss_cold_bcs","59.297","sf_cold_3v0"
+   "Hold-loop margin (deg), least","all","92.283","ff_hot_3v0_bcs, code 7","66.52","ss_cold_bcs, code 7","59.297","sf_cold_3v0, code 7"
+   "Settling (us), greatest","0","0.89157","ss_hot","0.97033","ss_hot","0.81975","ss_hot"
+   "Settling (us), greatest","1","0.55944","ss_hot","0.63414","ss_hot","0.49659","ss_hot"
+   "Settling (us), greatest","3","0.44552","ff_cold_wcs","0.5213","ss_cold","0.40957","ff_cold_wcs"
+   "Settling (us), greatest","7","0.42532","ff_cold_wcs","0.4759","ss_cold","0.40338","ff_cold_wcs"
+   "Settling (us), greatest","all","0.89157","ss_hot, code 0","0.97033","ss_hot, code 0","0.81975","ss_hot, code 0"
+   "R_Z·gm6, least","all","2.5768","ff_cold_wcs, code 7","1.2102","ff_cold_wcs, code 0","none",""
+   "R_Z·gm6, greatest","all","2.7241","ss_hot_bcs, code 0","10.539","ss_cold_bcs, code 0","none",""
 
-With the replica, every figure meets its row at every point that gave one: the reset-loop margin stays at 78.52 deg or more, the hold-loop margin at 91.68 deg or more, and the settling within 0.980 us (ss_hot, code 0), under the stretch value as well. R_Z·gm6 stays between 1.933 and 2.043, and it lies above the aim's 2.0 at ff_hot_3v0_bcs, fs_hot_3v0, fs_hot_3v6, sf_hot_3v0, sf_hot_3v6 and ss_hot_bcs.
+With the replica, every figure meets its row at every corner and code: the reset-loop margin stays at 78.2 deg or more, the hold-loop margin at 92.3 deg or more, and the settling within 0.892 us (ss_hot, gain 8), under the stretch value as well. R_Z·gm6 of MZ stays between 2.577 and 2.724, inside its aim at every corner.
 
-The fixed gate misses the reset-loop margin of 45 deg at ss_cold_bcs in every code (36.99 to 38.19 deg), where its R_Z·gm6 reads 7.91. It misses the stretch settling of 1.0 us at ss_hot (1.077 us) and ss_cold (1.019 us) in code 0. Its hold-loop margin stays at 63.22 deg or more, and its settling within 1.5 us. Its R_Z·gm6 runs from 0.908 (ff_cold_wcs) to 7.91 (ss_cold_bcs) and leaves the aim at 11 of the 18 corners.
+The fixed gate misses the reset-loop margin of 45 deg at ss_cold_bcs in every code (39.0 to 40.0 deg), where its R_Z·gm6 reads 10.5, so the zero has moved far below the second pole. Its hold-loop margin falls to 66.5 deg at the same crossing at gain 1, and its settling stays within 0.970 us. Its R_Z·gm6 runs from 1.210 (ff_cold_wcs) to 10.54 (ss_cold_bcs), because a fixed gate voltage leaves the overdrive of MZ to the threshold of the corner.
 
-R_Z = 0 misses the reset-loop margin at every corner and code (24.95 to 27.55 deg). It misses the hold-loop margin of 60 deg in code 7 at sf_cold_3v0 (59.67 deg) and sf_hot_3v0 (59.96 deg). Its settling meets both 1.5 and 1.0 us (0.903 us at most).
-
-The settling of all three columns is missing at ss_hot in code 3, at ss_hot_bcs in codes 3 and 7, and at sf_hot_3v0 in code 3. There the output step came out at 0.941 to 0.949 V (0.568 V in code 7), outside the 5% that the settling measurement allows, because the pixel follower's gain falls below the 0.8475 that sets the floating-diffusion step (benches/parts/gain_code.spice). The column testbench of the sign-off fails the same way at ss_hot in code 3 (``signoff sim signoff/armreadout.toml column --schematic --corner ss_hot --at code=3,7`` at commit 72b614e), so the settling at these points has no figure for any column.
+R_Z = 0 misses the reset-loop margin at every corner and code (27.0 to 29.4 deg), so without the zero the autozero loop rings at every corner. It also misses the hold-loop margin of 60 deg at gain 1 at seven of the 18 corners, down to 59.30 deg at sf_cold_3v0. Its settling meets both 1.5 and 1.0 us (0.820 us at most), because the zero that it lacks slows the dominant settling by a few percent.
 
 .. csv-table:: Each column at each corner and code, schematic netlists
    :header-rows: 2
 
    "Corner","Code","Reset-loop margin (deg)","","","Hold-loop margin (deg)","","","Settling (us)","","","R_Z·gm6",""
    "","","Replica","Fixed gate","R_Z = 0","Replica","Fixed gate","R_Z = 0","Replica","Fixed gate","R_Z = 0","Replica","Fixed gate"
-   "tt","0","80.792","80.79","26.505","93.94","93.938","87.35","0.78106","0.78087","0.72064","1.9986","1.9985"
-   "tt","1","80.79","80.787","26.512","95.643","95.641","83.409","0.48244","0.48217","0.42828","1.9986","1.9985"
-   "tt","3","80.791","80.789","26.482","95.856","95.855","74.551","0.37735","0.37708","0.33933","1.9986","1.9984"
-   "tt","7","80.722","80.719","26.477","93.001","93","60.919","0.33816","0.33803","0.31434","1.9986","1.9984"
-   "ss_hot","0","81.685","84.369","27.041","94.291","102.49","87.619","0.98022","1.0766","0.90312","1.9944","4.4142"
-   "ss_hot","1","81.685","84.505","27.055","96.155","111.7","83.743","0.60308","0.69594","0.53389","1.9944","4.4143"
-   "ss_hot","3","81.714","84.604","27","96.489","123.78","74.698","missing","missing","missing","1.9944","4.4143"
-   "ss_hot","7","81.665","85.129","27.033","93.555","120.38","60.852","0.39879","0.46138","0.3684","1.9944","4.4144"
-   "ss_cold","0","80.879","73.784","26.703","93.984","104.51","87.425","0.89839","1.0191","0.82957","1.9454","5.0152"
-   "ss_cold","1","80.877","73.881","26.709","95.702","115.79","83.522","0.55568","0.67229","0.49162","1.9454","5.0152"
-   "ss_cold","3","80.909","73.895","26.626","95.956","131.09","74.559","0.45704","0.55176","0.41509","1.9454","5.0152"
-   "ss_cold","7","80.848","74.296","26.623","92.818","110.52","60.63","0.42206","0.49507","0.39582","1.9454","5.0152"
-   "ff_cold","0","78.629","58.937","25.468","93.541","90.835","87.122","0.61061","0.59183","0.5652","1.9692","1.1443"
-   "ff_cold","1","78.626","58.936","25.472","94.953","89.949","83.043","0.37979","0.36279","0.33936","1.9692","1.1443"
-   "ff_cold","3","78.609","58.922","25.452","94.793","86.242","74.147","0.30396","0.29113","0.27558","1.9692","1.1443"
-   "ff_cold","7","78.524","58.856","25.427","91.675","79.171","60.542","0.27656","0.26753","0.2586","1.9692","1.1443"
-   "ss_cold_bcs","0","79.024","36.991","25.607","93.831","114.05","87.343","0.63137","0.85408","0.58417","1.9777","7.9096"
-   "ss_cold_bcs","1","79.022","37.182","25.616","95.35","137.44","83.286","0.39112","0.62868","0.34926","1.9777","7.9096"
-   "ss_cold_bcs","3","79.045","37.426","25.543","95.347","86.712","74.202","0.30521","0.52731","0.27566","1.9777","7.9096"
-   "ss_cold_bcs","7","78.975","38.186","25.547","91.988","63.218","60.228","0.27364","0.42185","0.25508","1.9777","7.9096"
-   "ss_hot_bcs","0","80.006","52.449","25.912","94.185","109.27","87.542","0.69008","0.82577","0.63679","2.0431","6.5606"
-   "ss_hot_bcs","1","80.007","52.781","25.933","95.875","125.6","83.505","0.42668","0.56785","0.37947","2.0431","6.5607"
-   "ss_hot_bcs","3","80.03","53.296","25.896","96","116.22","74.336","missing","missing","missing","2.0431","6.5608"
-   "ss_hot_bcs","7","79.981","54.511","25.951","92.909","84.753","60.458","missing","missing","missing","2.0431","6.5609"
-   "ss_hot_3v6","0","81.931","77.499","27.183","94.04","93.382","87.382","0.96745","0.95988","0.8906","1.9921","1.7969"
-   "ss_hot_3v6","1","81.929","77.497","27.191","95.862","94.647","83.517","0.59463","0.58757","0.52508","1.9921","1.7969"
-   "ss_hot_3v6","3","81.926","77.496","27.179","96.22","94.144","74.767","0.45207","0.44643","0.40209","1.9921","1.797"
-   "ss_hot_3v6","7","81.867","77.439","27.183","93.632","90.632","61.295","0.39683","0.39276","0.36582","1.9922","1.797"
-   "ff_hot_3v0_bcs","0","79.354","92.259","25.693","94.066","96.754","87.516","0.6724","0.6929","0.62154","2.0247","2.8501"
-   "ff_hot_3v0_bcs","1","79.353","92.27","25.707","95.665","100.69","83.457","0.4183","0.43706","0.37329","2.0247","2.8501"
-   "ff_hot_3v0_bcs","3","79.368","92.237","25.656","95.656","104.3","74.271","0.31102","0.32655","0.27817","2.0247","2.8501"
-   "ff_hot_3v0_bcs","7","79.301","92.217","25.679","92.395","104.45","60.342","0.26693","0.27904","0.24655","2.0247","2.8502"
-   "ff_hot_3v0_wcs","0","81.036","84.545","26.895","94.173","94.721","87.604","0.9568","0.9625","0.88291","1.974","2.1382"
-   "ff_hot_3v0_wcs","1","81.035","84.544","26.905","95.95","96.971","83.719","0.59174","0.59696","0.5256","1.9741","2.1382"
-   "ff_hot_3v0_wcs","3","81.058","84.563","26.84","96.15","97.912","74.669","0.45518","0.45926","0.40853","1.9741","2.1382"
-   "ff_hot_3v0_wcs","7","80.996","84.5","26.85","93.052","95.566","60.79","0.40241","0.40549","0.37365","1.9741","2.1382"
-   "ff_cold_wcs","0","80.42","54.512","26.62","93.706","90.255","87.232","0.8688","0.83439","0.80295","1.9327","0.90773"
-   "ff_cold_wcs","1","80.418","54.511","26.622","95.313","88.933","83.311","0.53896","0.50635","0.47009","1.9327","0.90773"
-   "ff_cold_wcs","3","80.405","54.5","26.603","95.37","84.432","74.537","0.45723","0.43487","0.4172","1.9327","0.90773"
-   "ff_cold_wcs","7","80.334","54.448","26.579","92.475","76.374","61.005","0.42797","0.41261","0.40278","1.9327","0.90773"
-   "sf_cold_3v0","0","79.747","82.424","25.029","93.984","101.8","87.338","0.74179","0.81002","0.68508","1.9597","4.236"
-   "sf_cold_3v0","1","79.746","82.497","25.037","95.609","110.38","83.237","0.46029","0.52419","0.40935","1.9597","4.236"
-   "sf_cold_3v0","3","79.768","82.445","24.953","95.647","121.44","73.913","0.3734","0.42469","0.33922","1.9597","4.236"
-   "sf_cold_3v0","7","79.7","82.738","24.951","92.292","118.97","59.665","0.34231","0.38312","0.32107","1.9597","4.236"
-   "sf_hot_3v0","0","80.657","84.702","25.451","94.307","101.7","87.542","0.80969","0.87986","0.74607","2.0145","4.1885"
-   "sf_hot_3v0","1","80.657","84.833","25.468","96.089","110.08","83.473","0.50094","0.56761","0.44459","2.0145","4.1886"
-   "sf_hot_3v0","3","80.679","84.92","25.415","96.237","120.6","74.092","missing","missing","missing","2.0145","4.1887"
-   "sf_hot_3v0","7","80.626","85.418","25.454","93.12","119.63","59.957","0.32635","0.37132","0.3017","2.0145","4.1887"
-   "sf_cold_3v6","0","79.897","66.385","25.144","93.77","91.853","87.137","0.73212","0.71606","0.67555","1.958","1.3953"
-   "sf_cold_3v6","1","79.894","66.383","25.149","95.357","91.808","83.042","0.45391","0.43927","0.40262","1.958","1.3953"
-   "sf_cold_3v6","3","79.882","66.374","25.13","95.354","89.293","73.972","0.37043","0.35955","0.33596","1.958","1.3953"
-   "sf_cold_3v6","7","79.81","66.312","25.114","92.368","83.564","60.134","0.34061","0.33289","0.31906","1.958","1.3953"
-   "sf_hot_3v6","0","80.914","76.955","25.609","94.048","93.447","87.298","0.7921","0.78631","0.72911","2.0122","1.8347"
-   "sf_hot_3v6","1","80.913","76.954","25.619","95.794","94.682","83.25","0.49142","0.4861","0.43501","2.0122","1.8348"
-   "sf_hot_3v6","3","80.906","76.949","25.606","95.993","94.095","74.187","0.37113","0.36686","0.33034","2.0122","1.8348"
-   "sf_hot_3v6","7","80.842","76.887","25.614","93.214","90.483","60.41","0.32361","0.32055","0.29843","2.0122","1.8348"
-   "fs_cold_3v0","0","79.842","89.944","27.109","93.776","95.477","87.42","0.76304","0.77757","0.70654","1.9531","2.4729"
-   "fs_cold_3v0","1","79.839","89.942","27.114","95.348","98.51","83.545","0.47147","0.48462","0.42004","1.9531","2.4729"
-   "fs_cold_3v0","3","79.867","89.942","27.04","95.476","100.92","74.789","0.38188","0.39206","0.34679","1.9531","2.4729"
-   "fs_cold_3v0","7","79.795","89.868","27.026","92.245","99.993","61.105","0.3497","0.35763","0.3275","1.9531","2.4729"
-   "fs_hot_3v0","0","80.67","94.544","27.396","94.084","96.835","87.609","0.83191","0.8583","0.76847","2.0034","2.8486"
-   "fs_hot_3v0","1","80.669","94.552","27.408","95.802","100.93","83.76","0.512","0.53641","0.45523","2.0034","2.8486"
-   "fs_hot_3v0","3","80.692","94.523","27.356","96.021","104.87","74.919","0.38331","0.40333","0.3421","2.0034","2.8487"
-   "fs_hot_3v0","7","80.631","94.496","27.372","92.98","105.42","61.282","0.33216","0.34773","0.3065","2.0034","2.8487"
-   "fs_cold_3v6","0","79.979","59.762","27.216","93.579","90.837","87.231","0.75406","0.73007","0.6976","1.9522","1.1136"
-   "fs_cold_3v6","1","79.976","59.76","27.219","95.11","90.044","83.353","0.46536","0.4435","0.41356","1.9522","1.1136"
-   "fs_cold_3v6","3","79.964","59.75","27.2","95.16","86.495","74.785","0.37903","0.36283","0.34366","1.9522","1.1136"
-   "fs_cold_3v6","7","79.888","59.691","27.177","92.297","79.587","61.524","0.34807","0.33661","0.32554","1.9522","1.1136"
-   "fs_hot_3v6","0","80.903","69.347","27.541","93.843","92.2","87.377","0.82115","0.80516","0.75781","2.002","1.4967"
-   "fs_hot_3v6","1","80.901","69.345","27.548","95.52","92.484","83.534","0.50479","0.4901","0.44777","2.002","1.4967"
-   "fs_hot_3v6","3","80.894","69.341","27.534","95.75","90.559","74.951","0.37931","0.36765","0.33753","2.0021","1.4967"
-   "fs_hot_3v6","7","80.823","69.28","27.528","93.057","85.507","61.7","0.33007","0.32172","0.30384","2.0021","1.4967"
+   "tt","0","81.121","81.111","28.508","94.797","94.793","87.753","0.70951","0.70937","0.65304","2.6648","2.6641"
+   "tt","1","81.104","81.095","28.505","96.868","96.864","83.724","0.44782","0.44753","0.39873","2.6648","2.6641"
+   "tt","3","81.075","81.066","28.465","97.083","97.078","74.327","0.3639","0.36366","0.3306","2.6647","2.6641"
+   "tt","7","80.992","80.983","28.447","93.962","93.954","60.593","0.33342","0.33331","0.31324","2.6647","2.6641"
+   "ss_hot","0","82.284","78.871","29.289","95.188","102.84","88.088","0.89157","0.97033","0.81975","2.6592","5.8834"
+   "ss_hot","1","82.273","79.004","29.296","97.428","112.02","84.145","0.55944","0.63414","0.49659","2.6592","5.8835"
+   "ss_hot","3","82.264","79.099","29.235","97.715","122.46","74.535","0.4384","0.49963","0.39539","2.6592","5.8835"
+   "ss_hot","7","82.211","79.618","29.256","94.597","114.4","60.733","0.39211","0.43887","0.36638","2.6592","5.8835"
+   "ss_cold","0","82.167","66.997","28.952","94.971","105.18","87.871","0.818","0.92079","0.7528","2.5939","6.6838"
+   "ss_cold","1","82.153","67.095","28.95","97.167","116.84","83.906","0.51918","0.6185","0.4622","2.5939","6.6838"
+   "ss_cold","3","82.136","67.106","28.861","97.538","128.75","74.39","0.44386","0.5213","0.40636","2.5939","6.6838"
+   "ss_cold","7","82.062","67.502","28.846","94.347","102.32","60.472","0.41848","0.4759","0.3957","2.5939","6.6837"
+   "ff_cold","0","78.514","60.709","27.158","94.325","91.529","87.453","0.55595","0.53876","0.51354","2.6256","1.5256"
+   "ff_cold","1","78.494","60.692","27.151","96.042","90.847","83.234","0.3535","0.33837","0.31704","2.6256","1.5256"
+   "ff_cold","3","78.451","60.658","27.119","95.822","87.013","73.754","0.29395","0.28289","0.26912","2.6256","1.5256"
+   "ff_cold","7","78.348","60.571","27.079","92.322","79.838","59.932","0.27335","0.26592","0.25824","2.6255","1.5256"
+   "ss_cold_bcs","0","78.944","38.985","27.308","94.65","111.8","87.709","0.57245","0.7017","0.52856","2.6369","10.539"
+   "ss_cold_bcs","1","78.928","39.147","27.308","96.468","131.26","83.493","0.36263","0.49266","0.32491","2.6369","10.539"
+   "ss_cold_bcs","3","78.903","39.316","27.226","96.298","92.86","73.713","0.294","0.40852","0.26833","2.6369","10.539"
+   "ss_cold_bcs","7","78.822","39.959","27.217","92.583","66.52","59.611","0.26969","0.35416","0.25415","2.6369","10.539"
+   "ss_hot_bcs","0","78.948","56.242","27.506","94.881","107.05","87.929","0.6237","0.71231","0.57546","2.7241","8.7428"
+   "ss_hot_bcs","1","78.939","56.511","27.519","96.729","120.45","83.708","0.3929","0.47876","0.35142","2.7241","8.7429"
+   "ss_hot_bcs","3","78.927","56.889","27.473","96.452","123.75","73.802","0.29775","0.37288","0.26876","2.7241","8.7429"
+   "ss_hot_bcs","7","78.88","57.882","27.517","92.807","90.669","59.803","0.25913","0.31797","0.24185","2.7241","8.7429"
+   "ss_hot_3v6","0","82.568","78.776","29.439","94.913","94.25","87.826","0.87968","0.87295","0.80777","2.6561","2.3956"
+   "ss_hot_3v6","1","82.554","78.762","29.439","97.134","95.901","83.927","0.55132","0.54507","0.488","2.6561","2.3956"
+   "ss_hot_3v6","3","82.529","78.74","29.418","97.56","95.468","74.723","0.43463","0.42984","0.39098","2.6561","2.3956"
+   "ss_hot_3v6","7","82.459","78.671","29.411","94.768","91.845","61.2","0.3904","0.38706","0.36411","2.6561","2.3956"
+   "ff_hot_3v0_bcs","0","78.318","87.105","27.317","94.749","97.253","87.89","0.61229","0.62896","0.56586","2.6995","3.7991"
+   "ff_hot_3v0_bcs","1","78.303","87.109","27.321","96.503","101.21","83.649","0.38731","0.4023","0.34756","2.6995","3.7991"
+   "ff_hot_3v0_bcs","3","78.278","87.046","27.259","96.1","104.07","73.732","0.29731","0.3092","0.2697","2.6995","3.7991"
+   "ff_hot_3v0_bcs","7","78.204","87.048","27.269","92.283","102.8","59.676","0.26143","0.2703","0.2449","2.6995","3.7991"
+   "ff_hot_3v0_wcs","0","81.648","84.477","29.148","95.058","95.603","88.062","0.8752","0.88044","0.80611","2.632","2.8504"
+   "ff_hot_3v0_wcs","1","81.634","84.464","29.149","97.205","98.228","84.11","0.55132","0.55588","0.49102","2.632","2.8504"
+   "ff_hot_3v0_wcs","3","81.615","84.436","29.077","97.357","99.104","74.493","0.4391","0.44253","0.39827","2.632","2.8504"
+   "ff_hot_3v0_wcs","7","81.544","84.368","29.075","94.07","96.469","60.644","0.39685","0.39933","0.37239","2.632","2.8504"
+   "ff_cold_wcs","0","81.686","57.23","28.846","94.661","90.998","87.647","0.79384","0.76144","0.73101","2.5768","1.2102"
+   "ff_cold_wcs","1","81.668","57.217","28.839","96.747","89.943","83.683","0.50648","0.47783","0.45158","2.5768","1.2102"
+   "ff_cold_wcs","3","81.633","57.19","28.809","97.017","85.424","74.459","0.44552","0.42556","0.40957","2.5768","1.2102"
+   "ff_cold_wcs","7","81.543","57.12","28.773","94.043","77.456","60.843","0.42532","0.41209","0.40338","2.5768","1.2102"
+   "sf_cold_3v0","0","80.386","74.912","27.133","94.921","102.51","87.751","0.67481","0.73339","0.62147","2.6129","5.6458"
+   "sf_cold_3v0","1","80.371","74.988","27.132","96.947","111.4","83.53","0.42916","0.48375","0.38337","2.6129","5.6457"
+   "sf_cold_3v0","3","80.342","74.942","27.04","96.965","121.24","73.56","0.36193","0.40415","0.33173","2.6129","5.6457"
+   "sf_cold_3v0","7","80.263","75.247","27.026","93.418","111.63","59.297","0.33891","0.37095","0.32073","2.6129","5.6457"
+   "sf_hot_3v0","0","80.503","79.392","27.483","95.142","101.93","87.976","0.73564","0.79182","0.67703","2.686","5.5827"
+   "sf_hot_3v0","1","80.493","79.516","27.491","97.209","110.14","83.769","0.46394","0.51635","0.41338","2.686","5.5827"
+   "sf_hot_3v0","3","80.474","79.592","27.431","97.142","118.93","73.718","0.36052","0.40328","0.32605","2.686","5.5827"
+   "sf_hot_3v0","7","80.421","80.074","27.458","93.677","113.91","59.575","0.32031","0.35294","0.29985","2.686","5.5828"
+   "sf_cold_3v6","0","80.564","68.472","27.249","94.687","92.689","87.528","0.66579","0.65107","0.61263","2.6106","1.8601"
+   "sf_cold_3v6","1","80.547","68.456","27.244","96.693","92.978","83.341","0.4232","0.41003","0.37718","2.6106","1.8601"
+   "sf_cold_3v6","3","80.511","68.427","27.216","96.787","90.493","73.745","0.35922","0.34972","0.32868","2.6106","1.8601"
+   "sf_cold_3v6","7","80.423","68.347","27.187","93.592","84.755","59.798","0.33735","0.33087","0.31887","2.6106","1.8601"
+   "sf_hot_3v6","0","80.79","77.495","27.645","94.859","94.261","87.707","0.72295","0.71793","0.66442","2.6829","2.4459"
+   "sf_hot_3v6","1","80.775","77.48","27.646","96.916","95.803","83.556","0.45607","0.45146","0.40518","2.6829","2.4459"
+   "sf_hot_3v6","3","80.746","77.453","27.624","97.021","95.138","73.932","0.35636","0.3528","0.32129","2.6829","2.4459"
+   "sf_hot_3v6","7","80.672","77.379","27.619","93.866","91.257","60.05","0.31809","0.31566","0.29713","2.6829","2.4459"
+   "fs_cold_3v0","0","80.538","88.026","28.982","94.667","96.388","87.813","0.6936","0.7066","0.64025","2.6042","3.2964"
+   "fs_cold_3v0","1","80.521","88.013","28.977","96.635","99.855","83.842","0.43912","0.45074","0.39275","2.6042","3.2964"
+   "fs_cold_3v0","3","80.499","87.944","28.891","96.773","102.26","74.472","0.36984","0.37859","0.33873","2.6042","3.2964"
+   "fs_cold_3v0","7","80.41","87.872","28.865","93.347","100.78","60.683","0.34604","0.35256","0.32699","2.6041","3.2964"
+   "fs_hot_3v0","0","80.616","90.037","29.267","94.875","97.511","88.027","0.75527","0.77734","0.69669","2.6711","3.7973"
+   "fs_hot_3v0","1","80.603","90.041","29.27","96.882","101.83","84.072","0.47374","0.49397","0.42267","2.6711","3.7973"
+   "fs_hot_3v0","3","80.586","89.975","29.207","96.927","105.36","74.605","0.36713","0.38318","0.33168","2.6711","3.7973"
+   "fs_hot_3v0","7","80.516","89.979","29.214","93.55","104.77","60.897","0.32581","0.33776","0.30444","2.6711","3.7973"
+   "fs_cold_3v6","0","80.704","62.005","29.079","94.451","91.577","87.604","0.685","0.66275","0.6317","2.6029","1.4846"
+   "fs_cold_3v6","1","80.685","61.989","29.073","96.392","91.058","83.652","0.43334","0.41364","0.38673","2.6029","1.4846"
+   "fs_cold_3v6","3","80.649","61.961","29.043","96.559","87.492","74.586","0.36721","0.35296","0.33577","2.6029","1.4846"
+   "fs_cold_3v6","7","80.555","61.883","29.007","93.498","80.58","61.143","0.34451","0.33483","0.32517","2.6029","1.4846"
+   "fs_hot_3v6","0","80.882","70.76","29.409","94.611","92.961","87.772","0.74526","0.73114","0.68664","2.6693","1.9954"
+   "fs_hot_3v6","1","80.866","70.744","29.407","96.598","93.532","83.853","0.46689","0.45411","0.4154","2.6693","1.9954"
+   "fs_hot_3v6","3","80.835","70.719","29.382","96.77","91.562","74.754","0.36351","0.35373","0.32742","2.6693","1.9954"
+   "fs_hot_3v6","7","80.751","70.641","29.364","93.723","86.379","61.344","0.32393","0.31719","0.30205","2.6693","1.9954"

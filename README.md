@@ -1,32 +1,47 @@
 # armreadout
 
-armreadout is a column readout amplifier for CMOS image sensors on IHP SG13G2, meant to be placed once in every column. It is a switched-capacitor correlated double sampling (CDS) stage with a gain of 4, built from sg13_hv devices and kit passives on one 3.0 to 3.6 V supply, for -20 to 85 C. It samples the pixel's reset level while its OTA is autozeroed, then amplifies the column step of the charge transfer onto the next stage's 1 pF sampling capacitor.
+armreadout is a column readout amplifier for CMOS image sensors on IHP SG13G2, meant to be placed once in every column of a 20 um pitch. It is a switched-capacitor correlated double sampling (CDS) stage with a gain of 8, 4, 2 or 1, set by the static code inputs cf1, cf2 and cf4, built from sg13_hv devices and kit passives on one 3.0 to 3.6 V supply, for -20 to 85 C. It samples the pixel's reset level while its OTA is autozeroed, then amplifies the column step of the charge transfer onto the next stage's 1 pF sampling capacitor. Gain 4 is the specification's mode.
 
-The OTA is a two-stage Miller amplifier whose nulling resistor is an NMOS in triode. Its gate voltage vrz comes from a replica of the second stage (rz_bias), so that R_Z tracks 1/gm6 over process, supply and temperature and the compensation zero stays where it was placed. Over the four locked corners and the crossings of the specification's ranges, R_Z·gm6 reads 1.156 to 1.276 with the replica and 0.609 to 3.132 with the same device's gate on a fixed divider from the supply, and the hold-loop phase margin moves by 0.93 deg against 5.23 deg (`make fixed-gate` at commit b51dabf).
+The OTA is a two-stage Miller amplifier whose nulling resistor is an NMOS in triode. Its gate voltage vrz comes from a replica of the second stage (rz_bias), so that R_Z tracks 1/gm6 over process, supply and temperature. The loop is lean, with a 35 uA second stage and 0.380 mW a column at tt, and the zero that the replica sets is what keeps the reset (autozero) loop stable: its reset-loop margin is 78.2 deg or more over the four locked corners and the fourteen crossings of the specification's ranges, where the same loop with the nulling device shorted has 27.0 to 29.4 deg and with its gate on a fixed divider falls to 39.0 deg (`make fixed-gate` at commit 7cb0d07, schematic netlists).
 
-The datasheet, doc/datasheet.rst, is the reference for users: block diagram, ports, timing, operating conditions, results with their plots, the real-number model and the layout.
+The datasheet, doc/datasheet.rst, is the reference for users: block diagram, ports, gain modes, timing, operating conditions, results with their plots, the real-number model and the layout.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/armreadout.toml --release` at commit 5738c4a, which ends in SIGNOFF PASS. The OTA and rz_bias are simulated from their capacitance-only extraction in every row, and gm_bias, cds and column_source from their schematics. signoff prints "met on the schematic" for these rows all the same, which is wrong for the two drawn cells (listed as a tool row in signoff/pending). The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with passives wcs at ss and bcs at ff.
+Every figure below comes from `signoff run signoff/armreadout.toml --release` at commit 7cb0d07, which ends in SIGNOFF PASS. The OTA and rz_bias are simulated from their capacitance-only extraction in every row, and gm_bias, cds and column_source from their schematics. signoff prints "met on the schematic" for these rows all the same, which is wrong for the two drawn cells (listed as a tool row in signoff/pending). The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with passives wcs at ss and bcs at ff.
+
+The rows of the specification run at gain 4 (code 1):
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
-| function_typical (read error) | at most 25 mV | 0.173 mV | tt | transistors |
-| function (read error) | at most 25 mV | 1.234 mV | ss_hot | transistors |
-| settling to 0.1% of a 1 V step | at most 1.5 us | 0.714 us | ss_hot | transistors |
-| settling_fast (stretch) | at most 1.0 us | 0.714 us | ss_hot | transistors |
-| gain | 3.96 to 4.04 | 3.9985 to 3.9989 | ss_hot | transistors |
-| phase_margin (hold loop) | at least 60 deg | 91.4 deg | ff_cold | transistors |
-| reset_phase_margin | at least 45 deg | 71.0 deg | ff_cold | transistors |
-| startup (reference after a ramp and after a start from zero current) | 4 to 25 uA | 8.03 to 13.34 uA | ss_cold, -20 C, 3.0 V | transistors |
-| noise (estimate, 85 C) | at most 250 uV | 177.6 uV | ff_cold | transistors (.noise) |
-| offset, sigma of 30 samples | at most 3 mV | 0.304 mV (mean 0.114 mV) | tt | transistors |
-| power | at most 1.3 mW | 0.622 mW | tt | transistors |
-| model (real-number model against the transistors) | at most 2 mV | 0.0062 to 0.1056 mV | ff_cold | model against transistors |
-| phase_margin_spread_deg (goal, stretch 5 deg) | | 0.93 deg | | transistors |
+| function_typical (read error) | at most 25 mV | 0.795 mV | tt | transistors |
+| function (read error) | at most 25 mV | 2.238 mV | ff_cold | transistors |
+| settling to 0.1% of a 1 V step | at most 1.5 us | 0.550 us | ss_hot | transistors |
+| settling_fast (stretch) | at most 1.0 us | 0.550 us | ss_hot | transistors |
+| gain | 3.96 to 4.04 | 3.9987 to 3.9994 | ff_cold | transistors |
+| phase_margin (hold loop) | at least 60 deg | 95.1 deg | ff_cold | transistors |
+| reset_phase_margin | at least 45 deg | 74.9 deg | ff_cold | transistors |
+| startup (reference after a ramp and after a start from zero current) | 4 to 25 uA | 8.03 to 13.34 uA | ss, -20 C, 3.0 V | transistors |
+| noise (estimate, 85 C) | at most 250 uV | 185.6 uV | ff_cold | transistors (.noise) |
+| offset, sigma of 30 samples | at most 3 mV | 0.315 mV | tt | transistors |
+| power | at most 1.3 mW | 0.380 mW | tt | transistors |
+| model (real-number model against the transistors) | at most 2 mV | 0.0076 to 0.1306 mV | ff_cold | model against transistors |
+| phase_margin_spread_deg (goal, stretch 5 deg) | | 1.51 deg | | transistors |
 
-The planted faults fail their rows in that run: startup_never_releases and startup_never_engages the startup row, and model_slip_reset_pmos_gate the model row. The two drawn cells pass a sign-off of their own at the same commit (`signoff run signoff/ota.toml --release` and `signoff/rz_bias.toml --release`, SIGNOFF PASS each), with no error in the kit's DRC deck, an LVS match, and the hold-loop phase margin of the column with that cell alone extracted. The project's own measurement of LU.b and the wide-metal spacing (`make rules`) passes on both.
+The project's own rows, over the four modes at every corner unless said otherwise (worst figure and where):
+
+| Row | Limit | Gain 8 | Gain 4 | Gain 2 | Gain 1 |
+|---|---|---|---|---|---|
+| gain_modes (gain over its nominal) | 0.99 to 1.01 | 0.99938 (ff_cold) | 0.99967 (ff_cold) | 0.99983 (ff_cold) | 0.99988 (ff_cold) |
+| function_modes (read error at the mode's step) | at most 25 mV | 5.80 mV (ff_cold) | 2.238 mV (ff_cold) | 0.810 mV (ss_hot) | 0.948 mV (ss_hot) |
+| settling_modes (to 0.1% of the mode's step) | at most 1.5 us, stretch 1.0 us | 0.880 us (ss_hot) | 0.550 us (ss_hot) | 0.438 us (ss_cold) | 0.415 us (ss_cold) |
+| phase_margin_modes (hold loop) | at least 60 deg | 93.7 deg (ff_cold) | 95.1 deg (ff_cold) | 94.2 deg (ff_cold) | 89.9 deg (ff_cold) |
+| noise estimate at 85 C | 250 uV (gains 8, 4), 500 uV (gain 2), 1 mV (gain 1) | 173.9 uV (ff_cold) | 185.6 uV (ff_cold) | 214.4 uV (ff_cold) | 284.5 uV (ff_cold) |
+| model_modes (tt only) | at most 2 mV | 0.0134 mV | (the locked row) | 0.0199 mV | 0.0045 mV |
+
+The other four codes read 0.99988 to 0.99992 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 and back, leaves the second row's read error at 5.63 mV at worst (mode_change, ff_cold, to gain 8). Supply power at tt is 0.380 mW against the project's own 0.45 mW (power_lean).
+
+The planted faults fail their rows in that run: bank_section_short_of_a_unit the gain_modes row, startup_never_releases and startup_never_engages the startup row, and model_slip_reset_pmos_gate the model row. The two drawn cells pass a sign-off of their own at the same commit (`signoff run signoff/ota.toml --release` and `signoff/rz_bias.toml --release`, SIGNOFF PASS each), with no error in the kit's DRC deck, an LVS match, a width within the 20 um column pitch, and the hold-loop phase margin of the column with that cell alone extracted. The project's own measurement of LU.b and the wide-metal spacing (`make rules`) passes on both.
 
 ## Use
 
@@ -44,9 +59,9 @@ Both first run `scripts/setup.sh`, which installs the Debian packages that are m
 | make layout | the Magic scripts of the drawn cells, into build/layout |
 | make rules | LU.b and the wide-metal spacing, measured on the drawn cells |
 | make model-test | the real-number model's own testbench in Verilator (also part of make test) |
-| make crossings | each block's shortest testbench at the crossings and the locked corners |
-| make fixed-gate | the replica bias against a fixed gate and against R_Z = 0, at the crossings, the locked corners and the gain codes 0, 1, 3 and 7 |
-| make gain-mismatch | the gain over 30 mismatch samples at tt |
+| make crossings | each block's shortest testbench at the crossings and the locked corners, in every gain mode |
+| make fixed-gate | the replica bias against a fixed gate and against R_Z = 0, at the crossings, the locked corners and the gain codes of CODES (0,1,3,7 unless set) |
+| make gain-mismatch | the gain over 30 mismatch samples at tt, at gains 4, 8 and 1 |
 | make plots | the datasheet's plots in doc/, from the sign-off run, make gain-mismatch and make fixed-gate |
 | make layout-png | the pictures of the drawn cells in doc/ |
 
@@ -58,9 +73,9 @@ armreadout needs these tools, which the machine provides: `signoff`, the project
 |---|---|
 | cells/ | the five leaf cells as xschem schematics and symbols |
 | spice/armreadout.spice | the top |
-| layout/ | the Magic scripts that draw the OTA and rz_bias |
+| layout/ | the Magic scripts that draw the OTA and rz_bias to the 20 um column pitch, and the step that adds the resistor layers that Magic leaves out of the GDS |
 | model/ | the real-number SystemVerilog model, its replay harness and its own testbench |
-| benches/ | one ngspice deck for each transistor row, the replica and fixed-gate testbenches, and the bench parts (pixel follower, column line, next stage, and the source impedances with the pixel and line that six decks share) |
+| benches/ | one ngspice deck for each transistor row, the replica and fixed-gate testbenches, and the bench parts (pixel follower, column line, next stage, the gain code of the feedback bank, and the source impedances with the pixel and line that six decks share) |
 | scripts/ | settling time, noise estimate, offset mean, the model testbench, the crossings and fixed-gate tables, the layout rules, the plots and the layout pictures, with the Tcl scripts' shared command-line entry (cli.tcl), and the set-up step |
 | tests/ | tcltest cases (`make test`), their inputs and generators in tests/cases, the planted faults in tests/faults |
 | signoff/ | the configurations, the copies of the locked limits, and the pending list |
