@@ -4,6 +4,17 @@ armreadout is a column readout amplifier for CMOS image sensors on IHP SG13G2, m
 
 The OTA is a two-stage Miller amplifier whose nulling resistor is an NMOS in triode. Its gate voltage vrz comes from a replica of the second stage (rz_bias), so that R_Z tracks 1/gm6 over process, supply and temperature. The loop is lean, with a 35 uA second stage and 0.380 mW a column at tt, and the zero that the replica sets is what keeps the reset (autozero) loop stable: its reset-loop margin is 78.2 deg or more over the four locked corners and the fourteen crossings of the specification's ranges, where the same loop with the nulling device shorted has 27.0 to 29.4 deg and with its gate on a fixed divider falls to 39.0 deg (`make fixed-gate` at commit 7cb0d07, schematic netlists).
 
+The gain is set by three static ports, held for a frame and taking effect at the next reset:
+
+| Mode | cf4 cf2 cf1 | Column step | Output |
+|---|---|---|---|
+| gain 8 | 0 0 0 | 0 to 0.15 V | 0.8 to 2.0 V |
+| gain 4 | 0 0 1 | 0 to 0.3 V | 0.8 to 2.0 V |
+| gain 2 | 0 1 1 | 0 to 0.6 V, column from 1.5 V or more | 0.8 to 2.0 V |
+| gain 1 | 1 1 1 | 0 to 0.6 V, column from 1.5 V or more | 0.8 to 1.4 V |
+
+The OTA and rz_bias are drawn to the 20 um pitch (19.2 x 170.05 um and 9.85 x 20.94 um). A column holds 2316 um² of MIM, so the kit's recommendation of at most 174800 um² a chip (MIM.gR) allows 75 columns.
+
 The datasheet, doc/datasheet.rst, is the reference for users: block diagram, ports, gain modes, timing, operating conditions, results with their plots, the real-number model and the layout.
 
 ## Results
