@@ -29,31 +29,21 @@ xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={co
 
 .if (column == 1)
 * replica-biased column, with ota_out split from out
-xcore_replica vdd_replica vss col_replica vref_replica reset_replica cf1 cf2 cf4 x_replica ota_out_replica out_replica armreadout_core
-vprobe_replica out_replica ota_out_replica dc 0 ac 0
-iprobe_replica vss ota_out_replica dc 0 ac 0
-raid_replica out_replica x_replica 1g noisy=0
-xrig_replica supply vdd_replica vss vref_source vref_replica reset_source reset_replica sel_source sample_source sample_replica fd_drive col_replica surroundings
-xnext_replica vdd_replica vss out_replica sample_replica held_replica next_stage
-
+xcore vdd vss col vref reset cf1 cf2 cf4 x ota_out out armreadout_core
 .elseif (column == 2)
-* fixed-gate column, the same
-xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed cf1 cf2 cf4 x_fixed ota_out_fixed out_fixed armreadout_fixed_core
-vprobe_fixed out_fixed ota_out_fixed dc 0 ac 0
-iprobe_fixed vss ota_out_fixed dc 0 ac 0
-raid_fixed out_fixed x_fixed 1g noisy=0
-xrig_fixed supply vdd_fixed vss vref_source vref_fixed reset_source reset_fixed sel_source sample_source sample_fixed fd_drive col_fixed surroundings
-xnext_fixed vdd_fixed vss out_fixed sample_fixed held_fixed next_stage
-
+* fixed-gate column
+xcore vdd vss col vref reset cf1 cf2 cf4 x ota_out out armreadout_fixed_core
 .else
-* R_Z = 0 column, the same
-xcore_shorted vdd_shorted vss col_shorted vref_shorted reset_shorted cf1 cf2 cf4 x_shorted ota_out_shorted out_shorted armreadout_shorted_core
-vprobe_shorted out_shorted ota_out_shorted dc 0 ac 0
-iprobe_shorted vss ota_out_shorted dc 0 ac 0
-raid_shorted out_shorted x_shorted 1g noisy=0
-xrig_shorted supply vdd_shorted vss vref_source vref_shorted reset_source reset_shorted sel_source sample_source sample_shorted fd_drive col_shorted surroundings
-xnext_shorted vdd_shorted vss out_shorted sample_shorted held_shorted next_stage
+* R_Z = 0 column
+xcore vdd vss col vref reset cf1 cf2 cf4 x ota_out out armreadout_shorted_core
 .endif
+
+* loop probe, measurement aid and surroundings, as in the loop benches
+vprobe out ota_out dc 0 ac 0
+iprobe vss ota_out dc 0 ac 0
+raid out x 1g noisy=0
+xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
+xnext vdd vss out sample held next_stage
 
 .control
 set num_threads=1
@@ -83,26 +73,26 @@ foreach phase 0 1
   set op_plot = $curplot
   let op_out_v = unset
   let op_x_v = unset
-  let op_out_v = v(out_{$variant})
-  let op_x_v = v(x_{$variant})
+  let op_out_v = v(out)
+  let op_x_v = v(x)
   echo "{$label}_op_out_{$variant}_v = $&op_out_v"
   echo "{$label}_op_x_{$variant}_v = $&op_x_v"
   let valid = op_out_v lt unset and abs(op_out_v - op_x_v) le 10m
 
   * voltage injection, then current injection
-  alter vprobe_{$variant} acmag=1
-  alter iprobe_{$variant} acmag=0
+  alter vprobe acmag=1
+  alter iprobe acmag=0
   ac dec 50 1 1g
   set voltage_plot = $curplot
-  let tv = -v(ota_out_{$variant})/v(out_{$variant})
-  let stage1 = abs(v(xcore_{$variant}.xota.n1)/v(x_{$variant}))
-  let stage2 = abs(v(ota_out_{$variant})/v(xcore_{$variant}.xota.n1))
-  alter vprobe_{$variant} acmag=0
-  alter iprobe_{$variant} acmag=1
+  let tv = -v(ota_out)/v(out)
+  let stage1 = abs(v(xcore.xota.n1)/v(x))
+  let stage2 = abs(v(ota_out)/v(xcore.xota.n1))
+  alter vprobe acmag=0
+  alter iprobe acmag=1
   ac dec 50 1 1g
 
   * middlebrook's general result from the two injections
-  let iload = -i(vprobe_{$variant})
+  let iload = -i(vprobe)
   let ti = (1 - iload)/iload
   let tv = {$voltage_plot}.tv
   let tloop = (tv*ti - 1)/(tv + ti + 2)

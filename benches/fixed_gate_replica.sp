@@ -27,18 +27,16 @@ xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={co
 
 .if (column == 1)
 * replica-biased column
-xcore_replica vdd_replica vss col_replica vref_replica reset_replica cf1 cf2 cf4 x_replica out_replica out_replica armreadout_core
-raid_replica out_replica x_replica 1g noisy=0
-xrig_replica supply vdd_replica vss vref_source vref_replica reset_source reset_replica sel_source sample_source sample_replica fd_drive col_replica surroundings
-xnext_replica vdd_replica vss out_replica sample_replica held_replica next_stage
-
+xcore vdd vss col vref reset cf1 cf2 cf4 x out out armreadout_core
 .else
 * fixed-gate column
-xcore_fixed vdd_fixed vss col_fixed vref_fixed reset_fixed cf1 cf2 cf4 x_fixed out_fixed out_fixed armreadout_fixed_core
-raid_fixed out_fixed x_fixed 1g noisy=0
-xrig_fixed supply vdd_fixed vss vref_source vref_fixed reset_source reset_fixed sel_source sample_source sample_fixed fd_drive col_fixed surroundings
-xnext_fixed vdd_fixed vss out_fixed sample_fixed held_fixed next_stage
+xcore vdd vss col vref reset cf1 cf2 cf4 x out out armreadout_fixed_core
 .endif
+
+* measurement aid, as in the hold-loop bench
+raid out x 1g noisy=0
+xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
+xnext vdd vss out sample held next_stage
 
 .control
 set num_threads=1
@@ -51,14 +49,14 @@ optran 1 1 1 0 10u 0
 op
 
 * the probes name schematic devices, so this deck runs on the schematic netlists alone
-let out_v = v(out_{$variant})
-let vrz_v = v(xcore_{$variant}.vrz)
-let rz_gm6 = @n.xcore_{$variant}.xota.xm6.nsg13_hv_nmos[gm] / @n.xcore_{$variant}.xota.xmz.nsg13_hv_nmos[gds]
-let rz_kohm = 1e-3 / @n.xcore_{$variant}.xota.xmz.nsg13_hv_nmos[gds]
-let gm6_us = 1e6 * @n.xcore_{$variant}.xota.xm6.nsg13_hv_nmos[gm]
-let m6_margin_v = @n.xcore_{$variant}.xota.xm6.nsg13_hv_nmos[vds] - @n.xcore_{$variant}.xota.xm6.nsg13_hv_nmos[vdss]
-let m7_margin_v = @n.xcore_{$variant}.xota.xm7.nsg13_hv_pmos[vds] - @n.xcore_{$variant}.xota.xm7.nsg13_hv_pmos[vdss]
-let out_error_v = abs(out_v - v(x_{$variant}))
+let out_v = v(out)
+let vrz_v = v(xcore.vrz)
+let rz_gm6 = @n.xcore.xota.xm6.nsg13_hv_nmos[gm] / @n.xcore.xota.xmz.nsg13_hv_nmos[gds]
+let rz_kohm = 1e-3 / @n.xcore.xota.xmz.nsg13_hv_nmos[gds]
+let gm6_us = 1e6 * @n.xcore.xota.xm6.nsg13_hv_nmos[gm]
+let m6_margin_v = @n.xcore.xota.xm6.nsg13_hv_nmos[vds] - @n.xcore.xota.xm6.nsg13_hv_nmos[vdss]
+let m7_margin_v = @n.xcore.xota.xm7.nsg13_hv_pmos[vds] - @n.xcore.xota.xm7.nsg13_hv_pmos[vdss]
+let out_error_v = abs(out_v - v(x))
 echo "out_{$variant}_v = $&out_v"
 echo "vrz_{$variant}_v = $&vrz_v"
 echo "m6_margin_{$variant}_v = $&m6_margin_v"
