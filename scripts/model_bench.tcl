@@ -398,12 +398,12 @@ proc model_bench::fit_gain {samples {spread_min {}}} {
     return [dict create gain $gain offset_v [expr {([lindex $offsets 0] + [lindex $offsets 1]) / 2.0}]]
 }
 
-# tau and the slew rate of the mode's test step (1 V, or 0.6 V at gain 1). The column still drifts in the tail, so out is compared
-# with the level that the column asks for at each instant, not with its final value, and tau is
-# the least-squares ratio of that distance to the slope of out, from 10% of the step to where out
-# first comes within 0.2% of that level, so that a droop after settling is no part of tau. The
-# slew rate is the steepest 10 ns slope before the tail. Where the step does not slew, it is
-# only a lower bound.
+# tau and the slew rate of the mode's test step (1 V, or 0.6 V at gain 1). The column still drifts
+# in the tail, so out is compared with the level that the column asks for at each instant, not
+# with its final value, and tau is the least-squares ratio of that distance to the slope of out,
+# from 10% of the step to where out first comes within 0.2% of that level, so that a droop after
+# settling is no part of tau. The slew rate is the steepest 10 ns slope before the tail. Where the
+# step does not slew, it is only a lower bound.
 proc model_bench::fit_step {record threshold gain offset_v {nominal 1.0}} {
     variable transfer
     variable step_tolerance
