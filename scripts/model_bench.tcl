@@ -128,16 +128,33 @@ proc model_bench::check_levels {} {
 
 # decks
 
-# the top-level subcircuits without their includes of the schematic netlists
-proc model_bench::top_level {path} {
+# the names of the subcircuits that a netlist defines
+proc model_bench::defined {text} {
+    return [lmap {- name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $text] {string tolower $name}]
+}
+
+# The top-level subcircuits without their includes of the schematic netlists, and without those that
+# the signed-off netlist already defines (the drawn strip is extracted as armreadout_core).
+proc model_bench::top_level {path {netlist ""}} {
+    set provided [expr {$netlist eq "" ? {} : [defined [cli::read_text $netlist "signed-off netlist"]]}]
     set kept {}
+    set skipping 0
     foreach line [split [cli::read_text $path "top-level netlist"] \n] {
         if {[regexp -nocase {^\s*\.include\s} $line]} continue
-        lappend kept $line
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && [string tolower $name] in $provided} {
+            set skipping 1
+        }
+        if {!$skipping} {
+            lappend kept $line
+        }
+        if {$skipping && [regexp -nocase {^\s*\.ends\M} $line]} {
+            set skipping 0
+        }
     }
     set text [join $kept \n]
+    set defined [concat [defined $text] $provided]
     foreach name {armreadout armreadout_core} {
-        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text]} {
+        if {$name ni $defined} {
             error "no .subckt $name in $path"
         }
     }
@@ -195,7 +212,7 @@ proc model_bench::deck {title levels sample_switching stop record} {
 
     set lines [list "armreadout model bench, $title" ""]
     lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" ""
-    lappend lines [top_level [file join $root spice armreadout.spice]] "" ".param code=$code"
+    lappend lines [top_level [file join $root spice armreadout.spice] $::env(SIGNOFF_NETLIST)] "" ".param code=$code"
     foreach part $parts {
         lappend lines ".include $part"
     }

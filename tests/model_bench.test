@@ -373,7 +373,7 @@ test model-code-garbled {a garbled or out-of-range code fails} -body {
 test model-deck-mode {a deck at gain 1 sets its code, drives cf1, cf2 and cf4 from the gain code part and starts at 2.9 V} -body {
     model_bench::use_mode 7
     set ::env(SIGNOFF_HEADER) header.spice
-    set ::env(SIGNOFF_NETLIST) cells.spice
+    set ::env(SIGNOFF_NETLIST) [scratch_file cells.spice ".subckt armreadout_core vdd vss col vref reset cf1 cf2 cf4 x ota_out out\n.ends\n"]
     set text [model_bench::deck "gain rows" $model_bench::fd_gain 1 6e-6 model_gain.dat]
     list [regexp -line {^\.param code=7$} $text] \
         [regexp -line {^xcode supply vss cf1 cf2 cf4 gain_code first=\{code_first\} next=\{code\} } $text] \
@@ -408,6 +408,12 @@ test model-top-level {the top level loses its includes of the schematic netlists
     set text [model_bench::top_level [file join $::root spice armreadout.spice]]
     list [regexp -line {^\s*\.include} $text] [regexp -line {^\.subckt armreadout_core } $text]
 } -result {0 1}
+
+test model-top-level-drawn {a subcircuit that the signed-off netlist defines is left out} -body {
+    set netlist [scratch_file extracted.spice ".subckt armreadout_core vdd vss col vref reset cf1 cf2 cf4 x ota_out out\nX0 out x vss vss sg13_hv_nmos w=1u l=1u\n.ends\n"]
+    set text [model_bench::top_level [file join $::root spice armreadout.spice] $netlist]
+    list [regexp -line {^\.subckt armreadout_core } $text] [regexp -line {^\.subckt armreadout } $text] [regexp -line {^xcore } $text]
+} -result {0 1 1}
 
 test model-top-level-missing {a top level without the core fails} -body {
     model_bench::top_level [scratch_file top.spice ".subckt armreadout vdd vss col vref reset out\n.ends\n"]
