@@ -31,6 +31,12 @@ xcore vdd vss col vref reset cf1 cf2 cf4 x out out armreadout_core
 * 1 Gohm with Cf puts a pole near 0.6 kHz, far below the crossover, and adds no noise.
 raid out x 1g noisy=0
 
+* measurement aid, not part of the column: one mim unit of the cds's size, both plates on vss, so
+* that the run's corner gives the unit without naming a device inside the cds. It is the core
+* element of the kit's cap_cmim, sized in um as that subcircuit sizes it, because the cap_cmim's
+* series resistor would add a device of no block to the spectra.
+cunit vss vss cmim_core w=9.075 l=9.075
+
 xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
 xnext vdd vss out sample held next_stage
 
@@ -51,16 +57,15 @@ echo "op_x_v = $&op_x_v"
 
 * the cell's 8 sampling units, the feedback units that the code switches in, and the next
 * stage's hold, at this run's corner. A section is on where its port sits above half the supply.
-let cs = @c.xcore.xcds.xcs1.c1[capacitance] + @c.xcore.xcds.xcs2.c1[capacitance] + @c.xcore.xcds.xcs3.c1[capacitance] + @c.xcore.xcds.xcs4.c1[capacitance]
-let cs = cs + @c.xcore.xcds.xcs5.c1[capacitance] + @c.xcore.xcds.xcs6.c1[capacitance] + @c.xcore.xcds.xcs7.c1[capacitance] + @c.xcore.xcds.xcs8.c1[capacitance]
+let unit = @cunit[capacitance]
+let cs = 8*unit
 let on1 = v(cf1) gt vdd_value/2
 let on2 = v(cf2) gt vdd_value/2
 let on4 = v(cf4) gt vdd_value/2
-set section_on = ( $&on1 $&on2 $&on2 $&on4 $&on4 $&on4 $&on4 )
-let cf = @c.xcore.xcds.xcf0.c1[capacitance]
-let cf = cf + on1*@c.xcore.xcds.xcf1_1.c1[capacitance]
-let cf = cf + on2*(@c.xcore.xcds.xcf2_1.c1[capacitance] + @c.xcore.xcds.xcf2_2.c1[capacitance])
-let cf = cf + on4*(@c.xcore.xcds.xcf4_1.c1[capacitance] + @c.xcore.xcds.xcf4_2.c1[capacitance] + @c.xcore.xcds.xcf4_3.c1[capacitance] + @c.xcore.xcds.xcf4_4.c1[capacitance])
+set bank1_on = "$&on1"
+set bank2_on = "$&on2"
+set bank4_on = "$&on4"
+let cf = unit*(1 + on1 + 2*on2 + 4*on4)
 let csample = @c.xnext.xchold.c1[capacitance]
 echo "cs_f = $&cs"
 echo "cf_f = $&cf"
@@ -76,20 +81,16 @@ echo "stage2_gain = $&stage2_gain"
 echo "a0_db = $&a0_db"
 
 * cx is what x drives besides the cs and cf units and the aid. It is taken at 20 MHz, ten times the
-* hold loop's crossover, where x is no virtual ground and the ota has little gain left. Each unit's
-* current is that of its own c1, because the drop across its 55 mohm series r1 is lost in rounding.
+* hold loop's crossover, where x is no virtual ground and the ota has little gain left. A switched-in
+* unit's current is taken from its bank net behind the switch, whose drop at 20 MHz would otherwise
+* move cx by up to 30 fF. The drop across a unit's own 55 mohm series resistance is lost in rounding.
 ac lin 1 20meg 20meg
 let omega = 2*pi*real(frequency)
-let charge = (v(x) - v(out))/1e9/j(omega)
-foreach unit xcs1 xcs2 xcs3 xcs4 xcs5 xcs6 xcs7 xcs8
-  let charge = charge + @c.xcore.xcds.{$unit}.c1[capacitance]*(v(xcore.xcds.{$unit}.1) - v(col))
-end
-let charge = charge + @c.xcore.xcds.xcf0.c1[capacitance]*(v(xcore.xcds.xcf0.1) - v(out))
-let index = 0
-foreach unit xcf1_1 xcf2_1 xcf2_2 xcf4_1 xcf4_2 xcf4_3 xcf4_4
-  let charge = charge + $section_on[$&index]*@c.xcore.xcds.{$unit}.c1[capacitance]*(v(xcore.xcds.{$unit}.1) - v(out))
-  let index = index + 1
-end
+let unit = @cunit[capacitance]
+let charge = (v(x) - v(out))/1e9/j(omega) + 8*unit*(v(x) - v(col)) + unit*(v(x) - v(out))
+let charge = charge + $bank1_on*unit*(v(xcore.xcds.bank1) - v(out))
+let charge = charge + $bank2_on*2*unit*(v(xcore.xcds.bank2) - v(out))
+let charge = charge + $bank4_on*4*unit*(v(xcore.xcds.bank4) - v(out))
 let cx = -imag(j(omega)*charge/v(x))/omega
 echo "cx_f = $&cx"
 

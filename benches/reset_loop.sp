@@ -31,6 +31,9 @@ xcore vdd vss col vref reset cf1 cf2 cf4 x ota_out out armreadout_core
 vprobe out ota_out dc 0 ac 0
 iprobe vss ota_out dc 0 ac 0
 
+* measurement aid for the reset gate's on-resistance, zero in the loop analyses
+igate out x dc 0 ac 0
+
 xrig supply vdd vss vref_source vref reset_source reset sel_source sample_source sample fd_drive col surroundings
 xnext vdd vss out sample held next_stage
 
@@ -51,11 +54,6 @@ if op_out ge unset
 end
 
 echo "reset_loop: out $&op_out V"
-
-* reset gate on-resistance from the channel conductances of its two devices
-let gate_gds = @n.xcore.xcds.xmn.nsg13_hv_nmos[gds] + @n.xcore.xcds.xmp.nsg13_hv_pmos[gds]
-let ron_kohm = 1e-3/gate_gds
-set ron_value = "$&ron_kohm"
 
 * voltage injection, then current injection
 alter vprobe acmag=1
@@ -103,7 +101,15 @@ let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
-echo "ron_kohm = $ron_value"
+
+* reset gate on-resistance: 1 A from out into x at 1 Hz returns through the gate alone, since Cf
+* and everything else on x is an open circuit there
+alter vprobe acmag=0
+alter iprobe acmag=0
+alter igate acmag=1
+ac lin 1 1 1
+let ron_kohm = 1e-3*abs(v(x) - v(out))
+echo "ron_kohm = $&ron_kohm"
 .endc
 
 .end
