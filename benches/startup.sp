@@ -44,9 +44,21 @@ vhold hold 0 pwl(0 0 1n 0 2n 0)
 shold vdd xdut.xcore.vbp hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e10
 
+* measurement aids, not part of the column: copies of Mref and Mstart whose gates and drains are
+* held by VCVS at the voltages of the devices that they copy, so that the currents can be read
+* while gm_bias is simulated from its extraction, whose devices are renumbered. The VCVS draw no
+* current from vbp or kick. The copies' channel current is read, because their drain current
+* carries some 25 uA of charging current in the first 50 ps of the zero start.
+erefgate ref_gate 0 xdut.xcore.vbp 0 1
+erefdrain ref_drain 0 xdut.xcore.vbp 0 1
+xrefcopy ref_drain ref_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
+estartgate start_gate 0 xdut.xcore.xbias.kick 0 1
+estartdrain start_drain 0 xdut.xcore.vbp 0 1
+xstartcopy start_drain start_gate vss vss sg13_hv_nmos w=0.5u l=10u ng=1 m=1
+
 .control
 set num_threads=1
-save @n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids] @n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids]
+save @n.xrefcopy.nsg13_hv_pmos[ids] @n.xstartcopy.nsg13_hv_nmos[ids]
 let unset = -1
 
 * ramp start, read 20 us after the ramp. The loop's regeneration during a slow ramp stalled the
@@ -63,8 +75,10 @@ let time_last = time[last]
 if time_last < tend - tmax
   echo startup: ramp start stopped at $&time_last s before its end at $&tend s
 else
-  let ramp_start_ua = abs(@n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids][last]) * 1e6
-  let ramp_bias_ua = abs(@n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids][last]) * 1e6
+  let start_current = abs(@n.xstartcopy.nsg13_hv_nmos[ids])
+  let reference_current = abs(@n.xrefcopy.nsg13_hv_pmos[ids])
+  let ramp_start_ua = start_current[last] * 1e6
+  let ramp_bias_ua = reference_current[last] * 1e6
 end
 set ramp_start = "$&ramp_start_ua"
 set ramp_bias = "$&ramp_bias_ua"
@@ -89,9 +103,11 @@ let time_last = time[last]
 if time_last < zero_end - zero_tmax
   echo startup: zero start stopped at $&time_last s before its end at $&zero_end s
 else
-  let zero_start_ua = abs(@n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids][last]) * 1e6
-  let zero_bias_ua = abs(@n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids][last]) * 1e6
-  let kick_ua = vecmax(abs(@n.xdut.xcore.xbias.xmstart.nsg13_hv_nmos[ids])) * 1e6
+  let start_current = abs(@n.xstartcopy.nsg13_hv_nmos[ids])
+  let reference_current = abs(@n.xrefcopy.nsg13_hv_pmos[ids])
+  let zero_start_ua = start_current[last] * 1e6
+  let zero_bias_ua = reference_current[last] * 1e6
+  let kick_ua = vecmax(start_current) * 1e6
 end
 
 * both starts or neither, so that one start cannot pass the row for the other
