@@ -26,6 +26,77 @@ namespace eval noise_sum {
         xcode. rig
         xnext. next
     }
+
+    # a drawn strip is extracted flat, so its devices sit straight under xcore and are placed by
+    # the nets that they touch, the first rule that matches winning
+    variable strip_cell armreadout_core
+    variable net_rules {
+        {^xota_|^ota_out$} ota
+        {^xreplica_} rz_bias
+        {^xsource_} source
+        {^xbias_} bias
+        {^xcds_|^(x|out|col|reset|cf1|cf2|cf4)$} cds
+        {^vrz$} rz_bias
+        {^(vbp|vbn)$} bias
+    }
+    variable inert_share 1e-9
+}
+
+# the block of each device of the flat strip in NETLIST, by its instance name. A device whose
+# terminals, bulk included, all lie on one net is a dummy that no noise leaves, and the 1e15 ohm
+# ties that the sign-off puts on floating nets are as quiet: both are called inert. A dummy on any
+# other net still adds the noise of its junctions to the bulk, so it counts with that net's block.
+proc noise_sum::strip_blocks {netlist} {
+    variable strip_cell
+    variable net_rules
+    set blocks [dict create]
+    set inside 0
+    set found 0
+    foreach line [split [string tolower [cli::read_text $netlist "strip netlist"]] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $strip_cell}]
+            set found [expr {$found || $inside}]
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp {^rfloat[0-9]+$} [lindex $fields 0]]} {
+            dict set blocks [lindex $fields 0] inert
+            continue
+        }
+        if {[string index $line 0] ne "x"} continue
+        set nets {}
+        foreach field [lrange $fields 1 end] {
+            if {[string first = $field] >= 0} break
+            lappend nets $field
+        }
+        set nets [lrange $nets 0 end-1]
+        if {[llength $nets] < 2} {
+            error "unparsed device of $netlist: $line"
+        }
+        if {[llength [lsort -unique $nets]] == 1} {
+            dict set blocks [lindex $fields 0] inert
+            continue
+        }
+        set block ""
+        foreach {pattern name} $net_rules {
+            foreach net $nets {
+                if {[regexp $pattern $net]} {
+                    set block $name
+                    break
+                }
+            }
+            if {$block ne ""} break
+        }
+        if {$block eq ""} {
+            error "device [lindex $fields 0] of $netlist touches no net of a block: $line"
+        }
+        dict set blocks [lindex $fields 0] $block
+    }
+    if {!$found} {
+        error "no .subckt $strip_cell in $netlist"
+    }
+    return $blocks
 }
 
 # every part exactly once, as "name = number"; anything that looks like a part but does not parse fails
@@ -203,13 +274,17 @@ proc noise_sum::read_spectra {path} {
     return [dict create total $total devices $powers]
 }
 
-# each device's power summed into the block that its instance path names; a device of no block,
-# or a block with no device, fails
-proc noise_sum::group {devices path} {
+# each device's power summed into the block that its instance path names, or for a flat strip the
+# block of STRIP (from strip_blocks); a device of no block, a block with no device, or an inert
+# device that gives more than a trace of the total fails
+proc noise_sum::group {devices path {strip {}}} {
     variable paths
     variable blocks
     variable bench_parts
+    variable inert_share
     set powers [dict create]
+    set inert 0.0
+    set total 0.0
     dict for {device power} $devices {
         set instance [string tolower [string range $device [expr {[string first . $device] + 1}] end]]
         set found ""
@@ -220,14 +295,25 @@ proc noise_sum::group {devices path} {
                     break
                 }
             }
+            if {$found eq "" && [regexp {^xcore\.(x[0-9]+|rfloat[0-9]+)(\.|$)} $instance -> name] && [dict exists $strip $name]} {
+                set found [dict get $strip $name]
+            }
         }
         if {$found eq ""} {
             error "device $device of $path belongs to no block"
+        }
+        set total [expr {$total + $power}]
+        if {$found eq "inert"} {
+            set inert [expr {$inert + $power}]
+            continue
         }
         if {![dict exists $powers $found]} {
             dict set powers $found 0.0
         }
         dict set powers $found [expr {[dict get $powers $found] + $power}]
+    }
+    if {$inert > $inert_share * $total} {
+        error [format "inert devices of %s give %.3g of its noise power" $path [expr {$inert / $total}]]
     }
     foreach block [concat $blocks $bench_parts] {
         if {![dict exists $powers $block]} {
@@ -240,13 +326,19 @@ proc noise_sum::group {devices path} {
 # the parts of the log, with each phase's total and blocks from its spectrum file beside it, in V rms
 proc noise_sum::measure {path} {
     variable phases
+    variable strip_cell
     set values [read_parts $path]
     check_op $values
+    set netlist [file join [file dirname $path] cells.spice]
+    set strip [dict create]
+    if {[file exists $netlist] && [regexp -nocase -line "^\\.subckt\\s+$strip_cell\\s" [cli::read_text $netlist "strip netlist"]]} {
+        set strip [strip_blocks $netlist]
+    }
     foreach phase $phases {
         set spectra_path [file join [file dirname $path] noise_$phase.raw]
         set spectra [read_spectra $spectra_path]
         dict set values noise_${phase}_total_v [expr {sqrt([dict get $spectra total])}]
-        dict for {block power} [group [dict get $spectra devices] $spectra_path] {
+        dict for {block power} [group [dict get $spectra devices] $spectra_path $strip] {
             dict set values noise_${phase}_${block}_v [expr {sqrt($power)}]
         }
     }
