@@ -35,13 +35,14 @@ xnext vdd vss out sample held next_stage
 * feedback bank code
 xcode supply vss cf1 cf2 cf4 gain_code first={code_first} next={code} change={code_change} swing={vdd}
 
-xdut vdd vss col vref reset cf1 cf2 cf4 out armreadout
+* the column, its core instanced here so that the bias's inner net reads the same drawn or not
+xcore vdd vss col vref reset cf1 cf2 cf4 x out out armreadout_core
 
 * bench aid, not part of the column: for the zero start it shorts vbp to vdd, which holds every
 * device of the loop at zero current while the start-up pulls against it, and lets go at release.
 * It stays open through the ramp start. roff only pulls vbp toward the off state.
 vhold hold 0 pwl(0 0 1n 0 2n 0)
-shold vdd xdut.xcore.vbp hold 0 hold_switch
+shold vdd xcore.vbp hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e10
 
 * measurement aids, not part of the column: copies of Mref and Mstart whose gates and drains are
@@ -49,11 +50,11 @@ shold vdd xdut.xcore.vbp hold 0 hold_switch
 * while gm_bias is simulated from its extraction, whose devices are renumbered. The VCVS draw no
 * current from vbp or kick. The copies' channel current is read, because their drain current
 * carries some 25 uA of charging current in the first 50 ps of the zero start.
-erefgate ref_gate 0 xdut.xcore.vbp 0 1
-erefdrain ref_drain 0 xdut.xcore.vbp 0 1
+erefgate ref_gate 0 xcore.vbp 0 1
+erefdrain ref_drain 0 xcore.vbp 0 1
 xrefcopy ref_drain ref_gate vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=1
-estartgate start_gate 0 xdut.xcore.xbias.kick 0 1
-estartdrain start_drain 0 xdut.xcore.vbp 0 1
+estartgate start_gate 0 xcore.xbias.kick 0 1
+estartdrain start_drain 0 xcore.vbp 0 1
 xstartcopy start_drain start_gate vss vss sg13_hv_nmos w=0.5u l=10u ng=1 m=1
 
 .control
