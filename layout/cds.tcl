@@ -148,7 +148,9 @@ set x_spine 1.55
 set bank_drop 8.0
 set col_x 16.8
 set out_x 18.2
-array set spine {bank4 12.0 bank2 12.6 bank1 13.2}
+array set spine {bank4 11.5 bank2 12.5 bank1 13.5}
+set shields {12.0 13.0}
+set cover_right 16.2
 set wall 0.525
 
 # vss plane over the left part, under the top plate leads
@@ -165,8 +167,9 @@ array set top_net {D vss S x F0 x F1 bank1 F2 bank2 F4 bank4}
 # TopMetal1, whose fringe onto the out bottom plate of Cf0 alone is 0.87 fF from x to out in the
 # extraction, where a corner pad and its lead give 0.14 fF. Every unit is drawn the same way so
 # that the fringe adds to Cs and Cf in the same proportion. Pads sit at the ends that face a col
-# or vss neighbour, so that an x pad never faces a bank pad or an out plate across a gap.
-set corner {top bottom top bottom top bottom bottom top top bottom top bottom top bottom top bottom top bottom}
+# or vss neighbour, so that an x pad never faces a bank pad or an out plate across a gap, and a
+# bank pad never faces another section, whose coupling would add to Cf in the codes between.
+set corner {top bottom top bottom top bottom bottom top top bottom bottom top top bottom top bottom top bottom}
 
 set k 0
 foreach unit $order end $corner {
@@ -188,6 +191,7 @@ foreach unit $order end $corner {
     } elseif {$net ne "vss"} {
         clear m5 [expr {$drop - 0.61}] [expr {$yc - 0.61}] $plane_right [expr {$yc + 0.61}]
         lappend bank_rows($net) $yc
+        lappend lead_rows [list $yc $net]
     } else {
         rect m5 $plane_right [expr {$y - 0.6}] $plate_left [expr {$y2 + 0.6}]
     }
@@ -213,16 +217,6 @@ foreach unit $order end $corner {
     incr k
 }
 
-# Metal4 on vss under the gap between the plane and the plates, which the leads cross. Without
-# it the bank spines under the column see the x leads there. It breaks where a bank lead drops.
-set y1 [expr {$base - 0.6}]
-foreach yc [lsort -real [concat $bank_rows(bank1) $bank_rows(bank2) $bank_rows(bank4)]] {
-    rect m4 [expr {$plane_right - 0.3}] $y1 [expr {$plate_left + 0.3}] [expr {$yc - 0.5}]
-    via 4 [expr {$plane_right - 0.15}] [expr {$yc - 1.0}]
-    set y1 [expr {$yc + 0.5}]
-}
-rect m4 [expr {$plane_right - 0.3}] $y1 [expr {$plate_left + 0.3}] $column_top
-via 4 [expr {$plane_right - 0.15}] [expr {$column_top - 1.0}]
 
 # Switches beside the bottom of the column. The x-side devices stand in one column with x on
 # their left strips, next to the x spine, and everything else leaves them to the right.
@@ -395,6 +389,33 @@ foreach net {bank1 bank2 bank4} {
     set ys [lsort -real $bank_rows($net)]
     vwire m3 $spine($net) [lindex $ys 0] [lindex $ys end]
 }
+
+# vss between the spines, which run side by side for the column's height: bank1 on beside bank2
+# off would otherwise add some 16 fF to Cf at gain 4
+set bank_ys [lsort -real [concat $bank_rows(bank1) $bank_rows(bank2) $bank_rows(bank4)]]
+foreach x $shields {
+    vwire m3 $x [expr {[lindex $bank_ys 0] - 0.5}] [expr {[lindex $bank_ys end] + 0.5}] 0.2
+}
+
+# Metal4 on vss under the gap between the plane and the plates, which the leads cross, and on over
+# the bank spines. Without it the spines see the x leads in the gap and the out plates above
+# them, and a section that is on adds that to Cf. Where a bank lead comes in, it stops short of
+# the lead and goes on beyond the lead's spine.
+set y1 [expr {$base - 0.6}]
+foreach lead [concat [lsort -real -index 0 $lead_rows] [list [list [expr {$column_top + 0.5}] end]]] {
+    lassign $lead yc net
+    set y2 [expr {min($yc - 0.5, $column_top)}]
+    rect m4 [expr {$plane_right - 0.3}] $y1 $cover_right $y2
+    via 4 [expr {$plane_right - 0.15}] [expr {($y1 + $y2) / 2.0}]
+    foreach x $shields {
+        via 3 $x [expr {($y1 + $y2) / 2.0}]
+    }
+    if {$net ne "end" && $spine($net) + 0.5 < $cover_right} {
+        rect m4 [expr {$spine($net) + 0.5}] $y2 $cover_right [expr {$yc + 0.5}]
+    }
+    set y1 [expr {$yc + 0.5}]
+}
+
 set ys [lsort -real $taps(col)]
 vwire m4 $col_x [expr {[lindex $ys 0] - 0.25}] [expr {$height - 1.355}] 0.5
 via 3 $col_x [expr {$height - 1.5}]
