@@ -2,7 +2,8 @@ CELLS := gm_bias rz_bias ota cds column_source
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
-LAYOUTS := ota rz_bias
+LAYOUTS := ota rz_bias cds gm_bias column_source
+STRIP := armreadout_core armreadout armreadout_pair
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK_ROOT ?= /opt/pdk
@@ -16,7 +17,7 @@ all: netlists
 setup:
 	@bash scripts/setup.sh
 
-netlists: setup $(NETLISTS)
+netlists: setup $(NETLISTS) build/netlists/armreadout.spice build/netlists/armreadout_pair.spice
 
 # xschem comments out the top cell's .subckt lines, so restore them for the SPICE levels above
 build/netlists/%.spice: cells/%.sch cells/%.sym xschemrc
@@ -26,6 +27,15 @@ build/netlists/%.spice: cells/%.sch cells/%.sym xschemrc
 	@rm -f build/netlists/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# the strip's schematic for lvs: the leaves and the levels above them in one file, without the
+# estimated wire loads that only the schematic simulations carry
+build/netlists/armreadout.spice: spice/armreadout.spice $(NETLISTS)
+	{ echo "* made by make from spice/armreadout.spice and the leaf netlists, wire loads left out"; \
+	  cat $(NETLISTS); grep -v -e '^\.include' -e '^xwire_' spice/armreadout.spice; } > $@
+
+build/netlists/armreadout_pair.spice: spice/armreadout_pair.spice build/netlists/armreadout.spice
+	cat build/netlists/armreadout.spice $< > $@
+
 # bench-only copy of the ota with MZ replaced by a 0 V source (R_Z = 0) for make fixed-gate. It is
 # made from the ota's own netlist, so that it follows every resize of the cell.
 build/benches/ota_shorted.spice: build/netlists/ota.spice
@@ -34,7 +44,7 @@ build/benches/ota_shorted.spice: build/netlists/ota.spice
 	@test "$$(grep -c '^\.subckt ota_shorted ' $@)" = 1 && test "$$(grep -c '^vmz_short miller n1 0$$' $@)" = 1 \
 	  && ! grep -qi '^xmz ' $@ || { echo "$@: MZ of build/netlists/ota.spice not found as expected"; rm -f $@; exit 1; }
 
-layout: setup $(LAYOUTS:%=build/layout/%.gds)
+layout: setup $(LAYOUTS:%=build/layout/%.gds) $(STRIP:%=build/layout/%.gds)
 
 # each script draws its cell and writes build/layout/CELL.gds. Magic leaves EXTBlock and nSD off
 # the poly resistors that it writes, so they are added to the GDS afterwards.
@@ -44,9 +54,16 @@ build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
 	@test -s $@ || { echo "$@ not written"; exit 1; }
 	$(PYTHON_EXE) layout/resistor_layers.py $@ || { rm -f $@; exit 1; }
 
+# one script stacks the leaves into the strip, joins the output of the complete strip, and abuts two
+build/layout/armreadout_core.gds build/layout/armreadout.gds build/layout/armreadout_pair.gds &: layout/armreadout.tcl $(LAYOUTS:%=build/layout/%.gds)
+	@mkdir -p build/layout
+	$(MAGIC) layout/armreadout.tcl < /dev/null > build/layout/armreadout.log 2>&1 || { tail -20 build/layout/armreadout.log; exit 1; }
+	@for cell in $(STRIP); do test -s build/layout/$$cell.gds || { echo "build/layout/$$cell.gds not written"; exit 1; }; done
+	@tail -1 build/layout/armreadout.log
+
 # the kit's latch-up and wide-metal rules, measured by the project on every drawn cell
 rules: layout
-	tclsh scripts/layout_rules.tcl $(LAYOUTS:%=build/layout/%.gds)
+	tclsh scripts/layout_rules.tcl $(LAYOUTS:%=build/layout/%.gds) $(STRIP:%=build/layout/%.gds)
 
 # pictures of the drawn cells for the documentation, committed
 layout-png: layout
