@@ -198,3 +198,63 @@ The first rhigh across MZ was drawn off its wires
 -------------------------------------------------
 
 The first extraction of the OTA with its rhigh found the resistor with both ends unconnected (``signoff extract signoff/ota.toml ota`` after commit 46df264), because the kit's rhigh generator puts the cell's origin at the middle of the resistor, not at its corner. The layout script now places it by its middle. The next sign-off then failed M2.d at the upper end, where the generator's 0.36 x 0.37 um Metal2 pad is under the minimum area and no strap enlarged it (``signoff run signoff/ota.toml``). A 0.5 x 0.5 um Metal2 pad was added there, and Magic's GDS, which leaves nSD and EXTBlock off a rhigh, gets both from layout/resistor_layers.py. The run after that ended in SIGNOFF PASS.
+
+Labels read off the wrong cell in the strip script
+--------------------------------------------------
+
+The first run of layout/armreadout.tcl placed every port of the OTA at (10, 10) um and stopped on its own check that the port lies on its bus. A selection left by ``select top cell`` kept the next ``load`` from changing the edit cell, and ``findlabel`` then moved a box that still belonged to the previous cell's window. The script now clears the selection after reading a cell's extent and resets the box after each load, and reads every label at its place.
+
+Bank spines side by side
+------------------------
+
+The first strip assembled with the cds as it was being drawn read a 0.93 V step at gain 4 and 36 mV of read error at gain 2 (``signoff sim signoff/armreadout.toml column --corner tt``). The three bank spines ran 0.3 um apart for the height of the capacitor column, 15.6 fF from bank1 to bank2 and 16.3 fF from bank2 to bank4, and a section that is on beside one that is off (tied to out) adds that coupling to Cf. The spines were spread out and, in the drawing that was signed off, stand 1 um apart with a vss line between each pair.
+
+Bank sections coupled to out
+----------------------------
+
+With the cds first signed off on its own (gain 8 only), the strip read 0.9906 of nominal gain at gain 4 and 0.9945 at gain 2 at tt (``signoff sim signoff/armreadout.toml gain --corner tt`` with the cds of commit d144182), where the schematic reads 0.9997. The cds extraction had about 1.7 fF from bank1 to out and 0.66 fF from bank1 to bank2, against 0.16 fF of pad fringe that each unit has alike. Magic extractions of variants with the switch wiring cut showed 1.1 fF of it along the column, where the bank spines lay beside the out and col plates past the edge of their vss cover, and the rest at the switches and at the F1 pad, which faced the neighbouring bank2 unit. The vss cover now runs past the spines to 16.2 um, it is no longer broken at the switch rows, and every bank pad faces a Cs unit. Gain 4 then read 0.9941 at tt and 0.9935 at ff_cold (same testbench, commit ad42d5d).
+
+The start-up probe missed the flat strip
+----------------------------------------
+
+On the strip's extraction every startup run stopped with "singular matrix: check node xdut.xcore.xbias.kick". The bench's copy of Mstart reads that node in an element line, and signoff renames a probed node to its flat name (xcore.xbias_kick) only where the deck instances the extracted cell itself, not through the SPICE level above it. The startup testbench now instances armreadout_core, as the loop benches do, and reads the same 9.1106 to 11.598 uA at tt as on the schematic.
+
+Noise of a flat strip belonged to no block
+------------------------------------------
+
+The noise estimate groups devices by instance path, and on the strip's extraction every device sits straight under xcore (xcore.x0, xcore.x1, ...), so scripts/noise_sum.tcl stopped at the first one. It now reads the strip's netlist from the run folder and places each device by the nets it touches. Dummies with every terminal on one net first counted as carrying no noise, and came to 0.2% of the hold-phase noise power, because a dummy on out, miller or vbp still has junctions to the bulk. Only a device with every terminal, bulk included, on one net is now left out, held to a trace of the total. The estimate at tt, 85 C and gain 4 read 180.40 uV on the strip.
+
+Column source: label off its pad and oxide at the edge
+------------------------------------------------------
+
+The first extraction of column_source left col unconnected: the pin procedure labelled a 0.5 um box where only the 0.29 um via pad of Metal3 was drawn, and Magic shrank the label off the metal. The procedure now paints the pad. Tie rows that started 0.5 um from the strip's edge let the thick-oxide layer that Magic grows at GDS output reach 0.01 um from it, and 0.21 um from rows at 0.9 um, because the oxide bridged to the devices' own. Rows start at 1.1 um, 0.83 um from the edge. The outline first came from Magic's box, 0.05 um short of the oxide that is only made at output, and is now the top diffusion plus 0.57 um. gm_bias had the same edge fault and the same fix.
+
+Noise testbench: charge sum and unit count
+------------------------------------------
+
+Without device probes inside the cds, a charge sum on x, out and col alone moved cx from 80.7 to 76.2 fF at code 1 and from 97.7 to 65.8 fF at code 7 (scratch copies of the noise testbench at tt), because the switched-in sections' current is taken behind their switches. The sum now uses the bank nets. The old deck counted the sections from 0 in an ngspice list that counts from 1, so at codes 1 and 3 it took one switched-off unit as switched in and read cx 0.22 and 0.29 fF low. The estimate moved by 0.017% (179.61 to 179.64 uV at code 1, signoff sim at tt, schematic cds).
+
+gm_bias drawing faults
+----------------------
+
+The first gm_bias drawing failed Magic's Cnt.c and M1.c1 at the tie rows (a 0.3 um contact in 0.4 um of diffusion), the kit's spacings of pSD and salicide block on the right side, M2.d on the 0.5 um fingers of Mstart and Mpull, M2.b between the rppd dummies' straps and the tie rows, and TGO.e (0.71 um against 0.86 um) between Mstart and Msense, and a via2 clipped the vdd label. The diffusion now encloses the contacts by 0.07 um, the mirror columns moved 0.6 um left, pads grow outward only, the straps sit on the dummies' right halves, Msense rose 0.2 um and the vdd pad moved. ``signoff run signoff/gm_bias.toml`` then passed.
+
+Start-up copies read through 0 V sources
+----------------------------------------
+
+The first copies of Mref and Mstart in the startup testbench were read through 0 V sources in their drains and gave kick_ua of 24.9 to 29.2 uA against 9.9 to 25.0 uA from the device probes, and start_ua of 2.2e-9 against 6.9e-12 uA at -20 C (signoff sim at tt on the schematic). The drain current carried 25 uA of charging current in the first 40 ps of the zero start, and junction leakage. The testbench reads the copies' channel current, which agrees with the probes to the fourth digit.
+
+cds: the generator's capacitor and the x wiring
+-----------------------------------------------
+
+The kit generator's cap_cmim covers the whole top plate with TopMetal1, and its fringe onto Cf0's own out plate gave 0.87 fF from x to out alone (Magic extraction of cds). A smaller top contact raised it to 1.04 to 1.08 fF, and a pad on TopMetal2 gave 0.37 fF. Every unit is now drawn by the script with a 1.64 um TopMetal1 pad at one corner and one lead, 0.14 fF for Cf0. The first complete wiring then read 0.468 fF, with x's via pads 2 um from bank and out Metal2, Metal1 stubs taller than their pads, and the drain pads seen by the x spine. vss shields on Metal2 and Metal3, drain vias moved out to 4.59 um and 0.16 um stubs brought it to 0.318 fF. The generator's via strips on the switches gave 0.52 fF from drain to source of a 4 um switch, and Metal1 alone with the smallest contacts 0.045 fF.
+
+cds: holes, offsets and a short
+-------------------------------
+
+The top plates first came out unconnected, because the holes in the vss Metal5 plane were cut after the TopVia1s and took them with them. The holes are cut first. Devices with the gate contact at the bottom came out 0.19 um off, because the generator moves the diffusion away from the contact's side, and left gates dangling in LVS. A short between reset_b and cf4 came from two gate wires at one Metal1 height. DRC then found Metal1 and Metal2 area faults on the via pads, notches at the gate joints, colliding via stacks on rows 1.4 um apart, LU.a on driver PMOS 20 um from the one n-tap, NW.e1 on the n-tap column and Metal3 spacing between the col and reset pads, fixed with larger pads, a 2 um row pitch, an n-tap beside the drivers, a taller well and the reset pad at 17.55 um.
+
+cds: coupling to the neighbouring strip
+---------------------------------------
+
+In an extraction of two abutted cds cells x coupled 1.2 fF to each of the neighbour's out and col through its spine near the left edge. Walls on Metal2 and Metal4 alone left 0.85 and 0.89 fF, and a wall on Metal2 to Metal4 0.10 and 0.018 fF. Placed 0.32 um from the spine, that wall added 23.6 fF from x to vss, so it stands at the cell's edge and the spine moved to 1.55 um, which brought x to vss from 67.4 to 51.7 fF.

@@ -319,5 +319,16 @@ foreach {side offset} {a 0 b 20} {
 }
 gds write build/layout/armreadout_pair.gds
 
+# the floor plan, for the datasheet
+foreach leaf {ota cds rz_bias gm_bias column_source} {
+    lassign [extent $leaf] - low - high
+    puts [format "cell %s: %.2f to %.2f um" $leaf [expr {$leaf_y($leaf) + $low}] [expr {$leaf_y($leaf) + $high}]]
+}
+foreach net {vdd vss vref} {
+    puts [format "lower line %s: %.2f um" $net $lower($net)]
+}
+foreach net {cf4 cf2 cf1 reset vss vdd} {
+    puts [format "upper line %s: %.2f um" $net $upper($net)]
+}
 puts [format "strip: %.2f x %.2f um" 20.0 $strip_top]
 quit -noprompt
