@@ -148,8 +148,8 @@ set x_spine 1.55
 set bank_drop 8.0
 set col_x 16.8
 set out_x 18.2
-array set spine {bank4 11.5 bank2 12.5 bank1 13.5}
-set shields {12.0 13.0}
+array set spine {bank4 11.4 bank2 12.5 bank1 13.6}
+set shields {11.95 13.05}
 set cover_right 16.2
 set wall 0.525
 
@@ -407,8 +407,11 @@ foreach lead [concat [lsort -real -index 0 $lead_rows] [list [list [expr {$colum
     set y2 [expr {min($yc - 0.5, $column_top)}]
     rect m4 [expr {$plane_right - 0.3}] $y1 $cover_right $y2
     via 4 [expr {$plane_right - 0.15}] [expr {($y1 + $y2) / 2.0}]
-    foreach x $shields {
-        via 3 $x [expr {($y1 + $y2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    if {$y > [lindex $bank_ys 0] && $y < [lindex $bank_ys end]} {
+        foreach x $shields {
+            via 3 $x $y
+        }
     }
     if {$net ne "end" && $spine($net) + 0.5 < $cover_right} {
         rect m4 [expr {$spine($net) + 0.5}] $y2 $cover_right [expr {$yc + 0.5}]
