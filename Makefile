@@ -67,7 +67,7 @@ rules: layout
 
 # pictures of the drawn cells for the documentation, committed
 layout-png: layout
-	@for cell in $(LAYOUTS); do \
+	@for cell in $(LAYOUTS) armreadout; do \
 	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
 	done
 
