@@ -508,30 +508,173 @@ Without its zero the reset loop has 27 to 29 deg of margin at every corner and c
 Layout
 ------
 
-The column is a strip 20 um wide, the width of two 10 um pixel columns when readouts sit at the top and the bottom of the array. The OTA with its Miller capacitor and rz_bias are drawn to that width by Magic Tcl scripts (layout/ota.tcl and layout/rz_bias.tcl, ``make layout``), tall and narrow, with every device turned so that its fingers stack along the strip. From the bottom up the OTA holds its Miller capacitor, MZ, M6, the mirror, the input pair, M5 and M7, with straight vertical buses beside the rows. The input pair is common-centroid along the strip (a dummy, AABBBBAA twice, a dummy) and so is the mirror (a dummy, ABBA, a dummy), and the Miller capacitor has its bottom plate on out. rz_bias draws each replica device as one finger between two dummies, turned as the OTA rows that it copies, so that it has the surroundings of an inner finger of M6 and MZ. Both cells are simulated from their capacitance-only extraction in every row of the sign-off. gm_bias, cds and column_source are not drawn yet.
+The column is one strip 20 um wide, the width of two 10 um pixel columns when readouts sit at the top and the bottom of the array, and @HEIGHT@ um tall. Each leaf is drawn to that width by a Magic Tcl script of its own (layout/CELL.tcl, ``make layout``), tall and narrow, with every device turned so that its fingers stack along the strip. layout/armreadout.tcl stacks the five leaves by abutment and joins them with straight vertical buses on Metal4, and no router. It writes three cells: armreadout_core, the strip with the OTA's output (ota_out) and the cds's out apart, which the sign-off simulates so that the loop testbenches can open the loop there; armreadout, the complete strip with the two joined, which a chip places; and armreadout_pair, two strips abutted, for the neighbour's crosstalk.
 
-The sizes come from the bounding boxes of ``signoff run signoff/ota.toml --release`` and ``signoff/rz_bias.toml --release`` at commit 7cb0d07, and the phase margins from the same runs, each with that cell alone extracted and the other leaves schematic, at the four corners. Each configuration has a row that holds its cell to the 20 um pitch.
+Floor plan
+~~~~~~~~~~
+
+From the bottom edge, in the strip's own coordinates (layout/armreadout.tcl prints them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - From (um)
+     - To (um)
+     - Contents
+   * - ota
+     - 0
+     - 170.05
+     - Miller capacitor at the bottom with its plate on out, then MZ, M6, the mirror, the input pair, M5 and M7
+   * - lower band
+     - 171.05
+     - 176.75
+     - the lines vdd, vss and vref
+   * - cds
+     - 177.75
+     - 380.52
+     - the switches and drivers on the left, the column of capacitor units on the right
+   * - upper band
+     - 381.52
+     - 390.53
+     - the lines cf4, cf2, cf1, reset, vss and vdd
+   * - rz_bias
+     - 391.53
+     - 412.33
+     - the replica of M6 and MZ, each one finger between two dummies
+   * - gm_bias
+     - 413.33
+     - 495.21
+     - the mirror, its cascodes, the source resistor between dummies and the start-up
+   * - column_source
+     - 496.21
+     - 526.95
+     - the cascoded sink, drawn as gm_bias's vbn diode, and its cascode bias
+
+The lines that every column shares cross the strip on Metal2 from edge to edge, so that strips abut left to right at a pitch of 20 um and join them. vdd and vss are 2 um wide, the others 0.5 um, 0.6 um apart. Two TopMetal2 straps, vss at x = 9.8 um and vdd at x = 15.5 um, join the two bands' supply lines over the cds. vdd runs over the right of the capacitor column, where the top-plate leads do not reach, because over the leads it would put 1.6 fF between vdd and x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Centre height (um)
+     - Width (um)
+   * - vdd (lower band)
+     - 172.05
+     - 2.0
+   * - vss (lower band)
+     - 174.65
+     - 2.0
+   * - vref
+     - 176.50
+     - 0.5
+   * - cf4
+     - 381.77
+     - 0.5
+   * - cf2
+     - 382.88
+     - 0.5
+   * - cf1
+     - 383.98
+     - 0.5
+   * - reset
+     - 385.08
+     - 0.5
+   * - vss (upper band)
+     - 386.93
+     - 2.0
+   * - vdd (upper band)
+     - 389.53
+     - 2.0
+
+col enters at the top edge on Metal4 at x = 16.8 um and runs down to the cds. out leaves at the bottom edge on the Miller capacitor's Metal5 plate, and runs on Metal4 at x = 18.2 um from the OTA up to the cds. The vertical buses stand at these x, 0.5 um wide:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - x (um)
+     - Between
+   * - vbn
+     - 1.3
+     - gm_bias, column_source
+   * - vbp
+     - 2.275
+     - gm_bias to column_source, rz_bias and the OTA, over the cds
+   * - vref
+     - 3.5
+     - lower band, OTA
+   * - x
+     - 4.4
+     - cds, OTA
+   * - vrz
+     - 7.125
+     - rz_bias to the OTA over the cds, on Metal5 over the OTA's jumpers
+   * - vss of rz_bias
+     - 7.95
+     - upper band, rz_bias
+   * - vdd, vss of the upper cells
+     - 11.5, 12.5
+     - upper band, rz_bias, gm_bias, column_source
+   * - vdd, vss of the OTA
+     - 14.2
+     - lower band, OTA (vdd on Metal4, vss on Metal5)
+   * - col
+     - 16.8
+     - top edge to the cds
+   * - out
+     - 18.2
+     - OTA, cds
+
+A leaf's port is a labelled Metal3 pad on its bus, and a leaf draws no Metal4 where a bus passes over it. The rules of abutment are these:
+
+- Every shape of a leaf lies at least 0.4 um inside the strip's side edges, and its NWell at least 1.0 um inside, so that neighbouring strips, whose wells may lie on other nets, keep their spacing.
+- Leaves stand 1 um apart along the strip.
+- The lines of one strip meet those of the next at the side edge.
+
+The kit's DRC deck finds no error in the pair.
+
+Cells
+~~~~~
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Width x height
-     - Area
-     - Wiring capacitance
-     - Hold-loop phase margin with the cell extracted
+     - Width x height (um)
+     - Matching
    * - ota
-     - 19.2 x 170.05 um
-     - 3265.0 um2
-     - 160.9 fF
-     - 95.1 to 96.6 deg
+     - 19.2 x 170.05
+     - input pair common-centroid along the strip (a dummy, AABBBBAA twice, a dummy), mirror a dummy, ABBA, a dummy
    * - rz_bias
-     - 9.85 x 20.94 um
-     - 206.3 um2
-     - 8.6 fF
-     - 96.0 to 97.4 deg
+     - 9.85 x 20.94
+     - each replica device one finger between two dummies, turned as the OTA rows that it copies
+   * - cds
+     - 19.2 x 202.78
+     - sixteen units in one column between two dummy units, in the order S F4 F4 S S F2 F0 S S F1 F2 S S F4 F4 S
+   * - gm_bias
+     - 18.26 x 82.03
+     - M1 and M2 in two columns crossed (B A B B B beside B B B A B) with dummies, M1C and M2C common-centroid, Mref and M3 side by side between dummies, the rppd between two dummies
+   * - column_source
+     - 20 x 31.65
+     - the sink drawn finger for finger as gm_bias's vbn diode, with dummies
 
-The kit recommends at most 174800 um² of MIM on a chip (MIM.gR, which its DRC deck does not check). A column holds 2316 um² of it: 1318 um² in the 16 units of 125 fF of Cs and the feedback bank, and 998 um² in the 1.5 pF Miller capacitor. The recommendation therefore allows 75 columns on a chip, and a sensor with more columns, or with the next stage's 1 pF sampling capacitors in MIM as well, exceeds it. Cc was cut from 2 pF to 1.5 pF as far as the gain-4 noise allows, which saved 333 um² a column.
+In the cds the order of the units is common-centroid for gains 4, 2 and 1 and puts Cf0 beside the centre, so that one unit against eight (gain 8) and eight against eight (gain 1) both match. Every unit is its own cap_cmim, its bottom plate on col (Cs) or out (Cf0 and the bank), and its top plate contacted by a TopMetal1 pad at one corner, because the kit generator's TopMetal1 over the whole plate put 0.87 fF of fringe between x and out on Cf0 alone. An x pad never faces a bank pad or an out plate across a gap, and a bank pad faces a Cs unit. x runs on its own spine at the left edge, behind a vss wall against the neighbouring strip, with vss Metal2 and Metal3 over the x-side switches. The bank spines run under the column 1.1 um apart, with vss lines between them and a vss Metal4 cover over them. The extraction of the strip puts @STRIP_COUPLING@ fF between x and out, the OTA's output and the three sections together, against the 0.4 fF that gain 8 allows.
+
+Each configuration's sizes come from the bounding boxes of its own release run at commit @COMMIT@. The strip's extraction is simulated in every row of signoff/armreadout.toml.
+
+MIM area
+~~~~~~~~
+
+The kit recommends at most 174800 um² of MIM on a chip (MIM.gR, which its DRC deck does not check). A column holds @MIM@ um² of it (the mim bench of the same run, from the strip's extraction): 1318 um² in the 16 units of 125 fF, 165 um² in the two dummy units and 998 um² in the 1.5 pF Miller capacitor. The recommendation therefore allows @COLUMNS@ columns on a chip, and a sensor with more columns, or with the next stage's 1 pF sampling capacitors in MIM as well, exceeds it.
+
+.. figure:: layout_armreadout.png
+
+   The strip, the OTA at the foot of the picture and column_source at the top.
+
+.. figure:: layout_cds.png
+
+   The cds, the switches at the bottom left and the column of units on the right.
 
 .. figure:: layout_ota.png
 
@@ -540,3 +683,11 @@ The kit recommends at most 174800 um² of MIM on a chip (MIM.gR, which its DRC d
 .. figure:: layout_rz_bias.png
 
    rz_bias.
+
+.. figure:: layout_gm_bias.png
+
+   gm_bias.
+
+.. figure:: layout_column_source.png
+
+   column_source.

@@ -135,8 +135,8 @@ The column signed off at gain 4 was reviewed by a pass that read the netlists, d
    * - R19
      - No column pitch was stated, and the drawn OTA was 83.2 x 45.6 um.
      - major
-     - A 20 um pitch is stated. The OTA and rz_bias are drawn tall and narrow, with their fingers stacked along the strip, and each has a row that it is at most 20 um wide. gm_bias, cds and column_source and the assembled strip are not drawn yet and stand in signoff/pending.
-     - the ota_width and rz_bias_width rows of signoff/ota.toml and signoff/rz_bias.toml; the height printed beside them
+     - A 20 um pitch is stated. Every leaf is drawn tall and narrow, with its fingers stacked along the strip, and each has a configuration with a row that it is at most 20 um wide. layout/armreadout.tcl stacks them into one strip, and every row of signoff/armreadout.toml simulates the strip's extraction.
+     - the width rows of the five leaves' configurations and of signoff/armreadout.toml (the strip, with its height and area printed), and armreadout_pair's DRC and LVS
    * - R20
      - Gain 1 could not make a 1 V step, because a 1 V column step from the follower's start near 1.3 V ends below the column sink's saturation. Gain 2 needed 0.5 V from the same start.
      - serious
@@ -145,8 +145,8 @@ The column signed off at gain 4 was reviewed by a pass that read the netlists, d
    * - R21
      - At gain 8 Cf is 125 fF, so 1.25 fF from x to out costs 1% of gain, and cds was still a schematic with an 8 fF wire load to ground.
      - serious
-     - The off sections are tied to out, so that they hold no charge and add no load, and their x-side switches are the only coupling from x to them. Tied to vref instead, an off section would load out with up to 875 fF at gain 8. The x-side PMOS and the out-side gates are 0.3 um wide to keep their junctions small. The coupling printed from the extraction comes with the drawn cds.
-     - gain_modes at every corner on the schematic of cds (gain 8 reads 0.9994 to 0.9997 of its nominal in ``signoff run signoff/armreadout.toml --release`` at commit 7cb0d07); the drawn cds and its coupling stand in signoff/pending
+     - The off sections are tied to out, so that they hold no charge and add no load, and their x-side switches are the only coupling from x to them. Tied to vref instead, an off section would load out with up to 875 fF at gain 8. The x-side PMOS and the out-side gates are 0.3 um wide to keep their junctions small. The drawn cds shields x with vss, contacts each top plate at one corner and keeps x's pads and spine away from out and the sections, and scripts/extracted.tcl prints the coupling from x to out and every net tied to it from the extraction.
+     - the x_coupling rows of signoff/cds.toml and signoff/armreadout.toml (at most 0.4 fF), gain_gain8 of signoff/cds.toml and gain_modes on the extracted strip at every corner; the planted layout slip cds_x_shield_left_out, which fails x_coupling
    * - R22
      - The gain-8 settling budget did not close at ss_hot, with 1.2 MHz at tt falling to 0.95 MHz there and the zero slowing the dominant settling by 6%.
      - major
@@ -156,7 +156,7 @@ The column signed off at gain 4 was reviewed by a pass that read the netlists, d
      - Each column held about 2650 um² of MIM, so 66 columns reach the kit's recommended 174800 um² a chip.
      - major
      - Cc is cut from 2 pF to 1.5 pF, as far as the gain-4 noise allows (185.6 uV at ff_cold in the release run at commit 7cb0d07, and 193.7 uV at the worst crossing, against the 200 uV aim of the budget and the 250 uV limit), which leaves 2316 um² of MIM a column. The datasheet gives the MIM area per column and the column count that the recommendation allows.
-     - the noise rows; the MIM area per column in the datasheet
+     - the noise rows; the mim_area row of signoff/armreadout.toml, from the strip's extraction
 
 Runs in one CI run
 ------------------
@@ -196,3 +196,23 @@ Runs in one CI run
      - 8
      - operating point and .ac
      - rz_bias_tie_row_left_out, one layout and one run of make rules
+   * - gain at gain 8 and the coupling on the drawn cds, in its own configuration with DRC, LVS and extraction
+     - 4 gain runs and one reading of the extraction
+     - 6 us
+     - cds_x_shield_left_out, one layout and one reading of the extraction
+   * - startup on the drawn gm_bias, in its own configuration
+     - 16
+     - as the startup row
+     -
+   * - column at gain 1 on the drawn column_source, in its own configuration
+     - 4
+     - 5.7 us
+     -
+   * - crosstalk on the drawn pair of strips, in its own configuration with DRC and LVS
+     - 8 (gains 8 and 4 at each corner)
+     - two runs of 2.8 us, with two columns
+     -
+   * - coupling and mim on the strip's extraction
+     - one reading each
+     -
+     -

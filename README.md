@@ -2,7 +2,7 @@
 
 armreadout is a column readout amplifier for CMOS image sensors on IHP SG13G2, meant to be placed once in every column of a 20 um pitch. It is a switched-capacitor correlated double sampling (CDS) stage with a gain of 8, 4, 2 or 1, set by the static code inputs cf1, cf2 and cf4, built from sg13_hv devices and kit passives on one 3.0 to 3.6 V supply, for -20 to 85 C. It samples the pixel's reset level while its OTA is autozeroed, then amplifies the column step of the charge transfer onto the next stage's 1 pF sampling capacitor. Gain 4 is the specification's mode.
 
-The OTA is a two-stage Miller amplifier whose nulling resistor is an NMOS in triode. Its gate voltage vrz comes from a replica of the second stage (rz_bias), so that R_Z tracks 1/gm6 over process, supply and temperature. The loop is lean, with a 35 uA second stage and 0.380 mW a column at tt, and the zero that the replica sets is what keeps the reset (autozero) loop stable: its reset-loop margin is 78.2 deg or more over the four locked corners and the fourteen crossings of the specification's ranges, where the same loop with the nulling device shorted has 27.0 to 29.4 deg and with its gate on a fixed divider falls to 39.0 deg (`make fixed-gate` at commit 7cb0d07, schematic netlists).
+The OTA is a two-stage Miller amplifier whose nulling resistor is an NMOS in triode. Its gate voltage vrz comes from a replica of the second stage (rz_bias), so that R_Z tracks 1/gm6 over process, supply and temperature. The loop is lean, with a 35 uA second stage and 0.380 mW a column at tt, and the zero that the replica sets is what keeps the reset (autozero) loop stable. On the drawn strip its margin is @RESET_PM@ deg at worst (ff_cold, in the sign-off below). In the comparison of `make fixed-gate` at commit 7cb0d07, which runs on the schematic netlists, the same loop with the nulling device shorted has 27.0 to 29.4 deg, and with its gate on a fixed divider it falls to 39.0 deg, where the replica gives 78.2 deg or more over the four locked corners and the fourteen crossings.
 
 The gain is set by three static ports, held for a frame and taking effect at the next reset:
 
@@ -13,13 +13,13 @@ The gain is set by three static ports, held for a frame and taking effect at the
 | gain 2 | 0 1 1 | 0 to 0.6 V, column from 1.5 V or more | 0.8 to 2.0 V |
 | gain 1 | 1 1 1 | 0 to 0.6 V, column from 1.5 V or more | 0.8 to 1.4 V |
 
-The OTA and rz_bias are drawn to the 20 um pitch (19.2 x 170.05 um and 9.85 x 20.94 um). A column holds 2316 um² of MIM, so the kit's recommendation of at most 174800 um² a chip (MIM.gR) allows 75 columns.
+Every cell is drawn to the 20 um pitch, and the column is one strip 20 um wide and @HEIGHT@ um tall that tiles left to right: the lines every column shares (vdd, vss, vref, reset, cf1, cf2 and cf4) cross it at fixed heights, col enters at the top edge and out leaves at the bottom edge. A column holds @MIM@ um² of MIM, dummy units included, so the kit's recommendation of at most 174800 um² a chip (MIM.gR) allows @COLUMNS@ columns.
 
 The datasheet, doc/datasheet.rst, is the reference for users: block diagram, ports, gain modes, timing, operating conditions, results with their plots, the real-number model and the layout.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/armreadout.toml --release` at commit 7cb0d07, which ends in SIGNOFF PASS. The OTA and rz_bias are simulated from their capacitance-only extraction in every row, and gm_bias, cds and column_source from their schematics. signoff prints "met on the schematic" for these rows all the same, which is wrong for the two drawn cells (listed as a tool row in signoff/pending). The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with passives wcs at ss and bcs at ff.
+Every figure below comes from `signoff run signoff/armreadout.toml --release` at commit @COMMIT@, which ends in SIGNOFF PASS. Every row simulates the capacitance-only extraction of the whole drawn strip in place of the schematics and their estimated wire loads; signoff marks these figures "configured", which here means extracted. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with passives wcs at ss and bcs at ff.
 
 The rows of the specification run at gain 4 (code 1):
 
@@ -52,7 +52,21 @@ The project's own rows, over the four modes at every corner unless said otherwis
 
 The other four codes read 0.99988 to 0.99992 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 and back, leaves the second row's read error at 5.63 mV at worst (mode_change, ff_cold, to gain 8). Supply power at tt is 0.380 mW against the project's own 0.45 mW (power_lean).
 
-The planted faults fail their rows in that run: bank_section_short_of_a_unit the gain_modes row, startup_never_releases and startup_never_engages the startup row, and model_slip_reset_pmos_gate the model row. The two drawn cells pass a sign-off of their own at the same commit (`signoff run signoff/ota.toml --release` and `signoff/rz_bias.toml --release`, SIGNOFF PASS each), with no error in the kit's DRC deck, an LVS match, a width within the 20 um column pitch, and the hold-loop phase margin of the column with that cell alone extracted. The project's own measurement of LU.b and the wide-metal spacing (`make rules`) passes on both.
+The planted faults fail their rows in that run. bank_section_short_of_a_unit fails the gain_modes row, startup_never_releases and startup_never_engages the startup row, and model_slip_reset_pmos_gate the model row. Each makes its slip in a leaf's schematic and in its layout script alike, so that the strip still matches its schematic.
+
+Each drawn cell and the pair of abutted strips pass a sign-off of their own at the same commit (`signoff run signoff/NAME.toml --release`, SIGNOFF PASS each), with no error in the kit's DRC deck, an LVS match, a width within the column pitch and one row on that block with it alone extracted:
+
+| Configuration | Size (um) | Row | Limit | Worst |
+|---|---|---|---|---|
+| ota | 19.2 x 170.05 | hold-loop phase margin | at least 60 deg | @OTA_PM@ |
+| rz_bias | 9.85 x 20.94 | hold-loop phase margin | at least 60 deg | @RZ_PM@ |
+| cds | 19.2 x 202.78 | gain at gain 8 over its nominal | 0.99 to 1.01 | @CDS_GAIN@ |
+| cds | | coupling from x to out and the bank sections | at most 0.4 fF | @CDS_COUPLING@ |
+| gm_bias | 18.26 x 82.03 | start-up, after a 1 us ramp and from zero current | 4 to 25 uA | @GM_BIAS@ |
+| column_source | 20 x 31.65 | read error at gain 1, the lowest column | at most 25 mV | @CS_READ@ |
+| armreadout_pair | 40 x @HEIGHT@ | a dark column's output moved by its neighbour's full-scale row | at most 1 mV | @CROSSTALK@ |
+
+The cds's planted layout slip, its vss shield over the x-side switches left out, passes LVS and fails the coupling row (0.439 fF). The project's own measurement of LU.b and the wide-metal spacing (`make rules`) passes on every drawn cell, the strip and the pair.
 
 ## Use
 
@@ -67,14 +81,14 @@ Both first run `scripts/setup.sh`, which installs the Debian packages that are m
 
 | Target | Runs |
 |---|---|
-| make layout | the Magic scripts of the drawn cells, into build/layout |
-| make rules | LU.b and the wide-metal spacing, measured on the drawn cells |
+| make layout | the Magic scripts of the drawn cells and of the strip, the complete strip and the pair, into build/layout |
+| make rules | LU.b and the wide-metal spacing, measured on the drawn cells, the strip and the pair |
 | make model-test | the real-number model's own testbench in Verilator (also part of make test) |
 | make crossings | each block's shortest testbench at the crossings and the locked corners, in every gain mode |
 | make fixed-gate | the replica bias against a fixed gate and against R_Z = 0, at the crossings, the locked corners and the gain codes of CODES (0,1,3,7 unless set) |
 | make gain-mismatch | the gain over 30 mismatch samples at tt, at gains 4, 8 and 1 |
 | make plots | the datasheet's plots in doc/, from the sign-off run, make gain-mismatch and make fixed-gate |
-| make layout-png | the pictures of the drawn cells in doc/ |
+| make layout-png | the pictures of the drawn cells and the strip in doc/ |
 
 armreadout needs these tools, which the machine provides: `signoff`, the project's sign-off command; ngspice 45 with the kit's OSDI models; xschem; Magic; Verilator 5 with a C++ compiler; a Python with KLayout's module (`$PYTHON_EXE`); and the IHP SG13G2 kit under `$PDK_ROOT`. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -83,11 +97,11 @@ armreadout needs these tools, which the machine provides: `signoff`, the project
 | Path | Contents |
 |---|---|
 | cells/ | the five leaf cells as xschem schematics and symbols |
-| spice/armreadout.spice | the top |
-| layout/ | the Magic scripts that draw the OTA and rz_bias to the 20 um column pitch, and the step that adds the resistor layers that Magic leaves out of the GDS |
+| spice/ | the top, which joins the drawn strip's output, and the pair of strips |
+| layout/ | the Magic scripts that draw each leaf to the 20 um column pitch and stack them into the strip, and the step that adds the resistor layers that Magic leaves out of the GDS |
 | model/ | the real-number SystemVerilog model, its replay harness and its own testbench |
 | benches/ | one ngspice deck for each transistor row, the replica and fixed-gate testbenches, and the bench parts (pixel follower, column line, next stage, the gain code of the feedback bank, and the source impedances with the pixel and line that six decks share) |
-| scripts/ | settling time, noise estimate, offset mean, the model testbench, the crossings and fixed-gate tables, the layout rules, the plots and the layout pictures, with the Tcl scripts' shared command-line entry (cli.tcl), and the set-up step |
+| scripts/ | settling time, noise estimate, offset mean, the coupling and MIM area of an extracted cell, the model testbench, the crossings and fixed-gate tables, the layout rules, the plots and the layout pictures, with the Tcl scripts' shared command-line entry (cli.tcl), and the set-up step |
 | tests/ | tcltest cases (`make test`), their inputs and generators in tests/cases, the planted faults in tests/faults |
 | signoff/ | the configurations, the copies of the locked limits, and the pending list |
 | sweeps/ | the configurations of the crossings, the fixed-gate comparison and the mismatch gain, outside CI |
