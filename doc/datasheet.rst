@@ -169,7 +169,7 @@ The sign-off corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V,
 Results
 -------
 
-Every figure in this section comes from one run, ``signoff run signoff/armreadout.toml --release`` at commit 7cb0d07, at the corner named. The OTA and rz_bias are simulated from their capacitance-only extraction in every row, and gm_bias, cds and column_source from their schematics, with the estimated wire loads of armreadout_core on x, out and col. The model rows compare the real-number model with those same transistors. Note that signoff labels every row "met on the schematic" and writes netlist = schematic in its values.csv, which is wrong for the two drawn cells. That is a tool row of signoff/pending (signoff_extracted_label), and this section gives the netlists instead.
+Every figure in this section comes from one run, ``signoff run signoff/armreadout.toml --release`` at commit @COMMIT@, at the corner named. Every row simulates the capacitance-only extraction of the whole drawn strip (armreadout_core), with the output joined above it by spice/armreadout.spice, and no estimated wire load. signoff marks these figures "configured" in its values.csv. The model rows compare the real-number model with those same transistors.
 
 The rows of the specification run at gain 4.
 
@@ -185,82 +185,82 @@ The rows of the specification run at gain 4.
      - From
    * - function_typical (read error)
      - at most 25 mV
-     - 0.795 mV
-     - 0.795 mV
+     - 1.935 mV
+     - 1.935 mV
      - tt
-     - transistors, ota and rz_bias extracted
+     - transistors, strip extracted
    * - function (read error)
      - at most 25 mV
-     - 0.795 mV
-     - 2.238 mV
-     - ff_cold
-     - transistors, ota and rz_bias extracted
+     - 1.935 mV
+     - 2.249 mV
+     - ss_hot
+     - transistors, strip extracted
    * - settling to 0.1% of a 1 V step
      - at most 1.5 us
-     - 0.439 us
-     - 0.550 us
+     - 0.465 us
+     - 0.580 us
      - ss_hot
-     - transistors, ota and rz_bias extracted
+     - transistors, strip extracted
    * - settling_fast (stretch)
      - at most 1.0 us
-     - 0.439 us
-     - 0.550 us
+     - 0.465 us
+     - 0.580 us
      - ss_hot
-     - transistors, ota and rz_bias extracted
+     - transistors, strip extracted
    * - gain
      - 3.96 to 4.04
-     - 3.9994
-     - 3.9987
+     - 3.9762
+     - 3.9738
      - ff_cold
-     - transistors, ota and rz_bias extracted
+     - transistors, strip extracted
    * - phase_margin (hold loop)
      - at least 60 deg
-     - 96.0 deg
-     - 95.1 deg
+     - 95.3 deg
+     - 94.3 deg
      - ff_cold
-     - transistors, ota and rz_bias extracted
+     - transistors, strip extracted
    * - reset_phase_margin
      - at least 45 deg
-     - 77.5 deg
-     - 74.9 deg
+     - 74.3 deg
+     - 71.4 deg
      - ff_cold
-     - transistors, ota and rz_bias extracted
+     - transistors, strip extracted
    * - startup (reference 20 us after a supply ramp and after a start from zero current)
      - 4 to 25 uA
      -
      - 8.03 and 13.34 uA
-     - ss_cold, 3.0 V, -20 C, 1 ms ramp; ff_cold, 3.6 V, 85 C, 1 us ramp
-     - transistors, ota and rz_bias extracted
-   * - noise (estimate at 85 C)
+     - ss_cold ramp=0.001 temp=-20.0 vdd=3.0; ff_cold ramp=1e-06 temp=85.0 vdd=3.6
+     - transistors, strip extracted
+   * - noise (estimate, 85 C)
      - at most 250 uV
-     - 179.6 uV
-     - 185.6 uV
+     - 183.4 uV
+     - 191.0 uV
      - ff_cold
-     - transistors (.noise), ota and rz_bias extracted
-   * - offset, sigma of 30 mismatch samples
+     - transistors (.noise), strip extracted
+   * - offset, sigma of 30 samples
      - at most 3 mV
-     - 0.315 mV
+     - 0.381 mV
      -
      - tt
-     - transistors, ota and rz_bias extracted
+     - transistors, strip extracted
    * - power
      - at most 1.3 mW
      - 0.380 mW
      -
      - tt
-     - transistors, ota and rz_bias extracted
-   * - model (model against transistors)
+     - transistors, strip extracted
+   * - model (real-number model against the transistors)
      - at most 2 mV
-     - 0.0408 mV
-     - 0.1306 mV
-     - ff_cold
-     - real-number model against transistors, ota and rz_bias extracted
+     - 0.1249 mV
+     - 1.1682 mV
+     - ss_hot
+     - real-number model against transistors, strip extracted
    * - phase_margin_spread_deg (goal, stretch value 5 deg)
      -
-     - 1.51 deg
+     - 1.57 deg
      -
      -
-     - transistors, ota and rz_bias extracted
+     - transistors, strip extracted
 
 The project's rows of the gain modes run every mode at every corner, from the same transistors and the same run. Each cell gives the worst figure and its corner.
 
@@ -276,50 +276,52 @@ The project's rows of the gain modes run every mode at every corner, from the sa
      - Gain 1
    * - gain_modes (gain over its nominal)
      - 0.99 to 1.01
-     - 0.99938 (ff_cold)
-     - 0.99967 (ff_cold)
-     - 0.99983 (ff_cold)
-     - 0.99988 (ff_cold)
+     - 0.99804 (ff_cold)
+     - 0.99346 (ff_cold)
+     - 0.99516 (ff_cold)
+     - 0.99658 (ff_cold)
    * - function_modes (read error at the mode's test step)
      - at most 25 mV
-     - 5.80 mV (ff_cold)
-     - 2.238 mV (ff_cold)
-     - 0.810 mV (ss_hot)
-     - 0.948 mV (ss_hot)
+     - 5.872 mV (ff_cold)
+     - 2.249 mV (ss_hot)
+     - 2.761 mV (ss_hot)
+     - 1.948 mV (ss_hot)
    * - settling_modes (to 0.1% of the mode's test step)
      - at most 1.5 us, stretch 1.0 us
-     - 0.880 us (ss_hot)
-     - 0.550 us (ss_hot)
-     - 0.438 us (ss_cold)
-     - 0.415 us (ss_cold)
+     - 0.924 us (ss_hot)
+     - 0.580 us (ss_hot)
+     - 0.463 us (ss_cold)
+     - 0.434 us (ss_cold)
    * - phase_margin_modes (hold loop)
      - at least 60 deg
-     - 93.7 deg (ff_cold)
-     - 95.1 deg (ff_cold)
-     - 94.2 deg (ff_cold)
-     - 89.9 deg (ff_cold)
+     - 93.9 deg (ff_cold)
+     - 94.3 deg (ff_cold)
+     - 92.9 deg (ff_cold)
+     - 88.8 deg (ff_cold)
    * - noise estimate at 85 C
      - 250 uV at gains 8 and 4, 500 uV at gain 2, 1 mV at gain 1
-     - 173.9 uV (ff_cold)
-     - 185.6 uV (ff_cold)
-     - 214.4 uV (ff_cold)
-     - 284.5 uV (ff_cold)
+     - 175.8 uV (ff_cold)
+     - 191.0 uV (ff_cold)
+     - 223.8 uV (ff_cold)
+     - 291.2 uV (ff_cold)
    * - model_modes (tt only)
      - at most 2 mV
-     - 0.0134 mV
+     - 0.2505 mV
      - the locked model row
-     - 0.0199 mV
-     - 0.0045 mV
+     - 0.0622 mV
+     - 0.2456 mV
 
-At tt the four modes settle in 0.699, 0.439, 0.358 and 0.330 us and read errors of 2.741, 0.795, 0.173 and 0.594 mV, from gain 8 to gain 1. The four other codes read 0.99988 to 0.99992 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 or back, leaves the second row's read error at 5.63 mV at worst (mode_change, ff_cold, into gain 8), within 0.08 mV of the same row read without a change. Supply power at tt is 0.380 mW against the project's own bound of 0.45 mW (power_lean).
+At tt the four modes settle in @TT_SETTLE@ us and read errors of @TT_READ@ mV, from gain 8 to gain 1. The four other codes read @OTHER_CODES@ of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 or back, leaves the second row's read error at @MODE_CHANGE@ at worst (mode_change). Supply power at tt is @POWER@ mW against the project's own bound of 0.45 mW (power_lean).
+
+The drawn strip reads a gain 0.2 to 0.7% below nominal where the schematic read 0.01 to 0.06% below. The extraction puts 52 fF between x and vss, most of it the vss shields around x and the x pads' share of the top plates, which lowers the hold loop's feedback factor, and each bank section carries about 0.25 fF a unit of its lead under its own out plate, which Cs does not. Gain 4, the specification's mode, reads @GAIN4@ of its nominal at worst, inside its 1%.
 
 The noise is higher at the low gains because the hold-phase output noise and the output sample are divided by a smaller gain. Gain 8 settles slowest, because its feedback factor is the smallest and its hold loop crosses lowest (1.47 MHz at ss_hot, 1.86 MHz at tt), and the zero of the nulling device slows its dominant settling a little more. The hold-loop margin is least at gain 1, whose feedback factor of about 0.45 brings the crossover closest to the second pole.
 
-The run ends in SIGNOFF PASS. Its planted faults fail their rows as they must: bank_section_short_of_a_unit (the bank's 4-unit section drawn with three units) fails gain_modes at gain 1, startup_never_releases and startup_never_engages fail the startup row, and model_slip_reset_pmos_gate fails the model row. Note that the noise figure is an estimate, because ngspice has no periodic noise analysis. It adds, in power and referred to the input, the reset-phase noise of x against the column scaled by (Cs + Cx)/Cs, the hold-phase output noise divided by the gain, and kT/C of the 1 pF output sample divided by the gain, all at 85 C. It counts the IP's own blocks only, and prints the testbench's pixel follower, rig resistors and next-stage switch apart. At tt and gain 4 the blocks give, input-referred, 128.0 uV from the OTA, 113.9 uV from gm_bias, 36.2 uV from the column source, 35.7 uV from the CDS switches and 2.2 uV from rz_bias.
+The run ends in SIGNOFF PASS. Its planted faults fail their rows as they must: bank_section_short_of_a_unit (the bank's 4-unit section drawn with three units, in the schematic and the layout) fails gain_modes at gain 1, startup_never_releases and startup_never_engages fail the startup row, and model_slip_reset_pmos_gate fails the model row. Note that the noise figure is an estimate, because ngspice has no periodic noise analysis. It adds, in power and referred to the input, the reset-phase noise of x against the column scaled by (Cs + Cx)/Cs, the hold-phase output noise divided by the gain, and kT/C of the 1 pF output sample divided by the gain, all at 85 C. It counts the IP's own blocks only, and prints the testbench's pixel follower, rig resistors and next-stage switch apart. On the flat extraction each device is placed in its block by the nets that it touches. At tt and gain 4 the blocks give, input-referred, @NOISE_BLOCKS@.
 
-The two drawn cells pass a sign-off of their own at the same commit, each with the hold-loop phase margin of the whole column with that cell alone extracted (``signoff run signoff/ota.toml --release`` and ``signoff/rz_bias.toml --release``, SIGNOFF PASS each). The project's own measurement of LU.b and the wide-metal spacing (``make rules``) passes on both, where the kit's deck as signoff runs it does not measure these rules fully (the tool rows kit_drc_lu_b and kit_drc_wide_metal of signoff/pending).
+Each drawn cell and the pair of strips pass a sign-off of their own at the same commit, each with one row on that block with it alone extracted (Layout gives the cells, ``signoff run signoff/NAME.toml --release``, SIGNOFF PASS each). The project's own measurement of LU.b and the wide-metal spacing (``make rules``) passes on every drawn cell, the strip and the pair, where the kit's deck as signoff runs it does not measure these rules fully (the tool rows kit_drc_lu_b and kit_drc_wide_metal of signoff/pending).
 
-The rows of the column, gain, loop, start-up and noise testbenches also hold in every mode at the crossings of the specification's ranges, which ``make crossings`` runs outside CI (at commit 7cb0d07, recorded in Crossings and mismatch). The model, offset and power rows were not run at the crossings. Over 30 mismatch samples at tt the gain reads 3.9892 to 4.0072 at gain 4 (sigma 0.106%), and 0.99627 to 1.00148 of its nominal at gain 8 (sigma 0.128%) and 0.99860 to 1.00125 at gain 1 (sigma 0.060%) (``make gain-mismatch`` at commit 7cb0d07, OTA and rz_bias extracted).
+The rows of the column, gain, loop, start-up and noise testbenches also hold in every mode at the crossings of the specification's ranges, which ``make crossings`` ran outside CI at commit 7cb0d07, with the OTA and rz_bias extracted and the other leaves schematic (recorded in Crossings and mismatch). They have not been run at the crossings on the drawn strip. The model, offset and power rows were not run at the crossings. Over 30 mismatch samples at tt the gain read 3.9892 to 4.0072 at gain 4 (sigma 0.106%), and 0.99627 to 1.00148 of its nominal at gain 8 (sigma 0.128%) and 0.99860 to 1.00125 at gain 1 (sigma 0.060%) (``make gain-mismatch`` at commit 7cb0d07, OTA and rz_bias extracted, not rerun on the strip).
 
 Plots
 -----
@@ -396,34 +398,34 @@ The figures below are at gain 4, from the release run named above.
      - ff_cold
    * - gain
      -
-     - 3.99915
-     - 3.99906
-     - 3.99926
-     - 3.99860
+     - 3.97679
+     - 3.98379
+     - 3.97941
+     - 3.97022
    * - offset_mv
      - mV
-     - 0.9879
-     - -0.2767
-     - 0.3921
-     - 2.4725
+     - 10.3653
+     - 7.3033
+     - 8.2515
+     - 12.7194
    * - tau_ns
      - ns
-     - 46.781
-     - 59.543
-     - 54.025
-     - 35.776
+     - 49.356
+     - 63.857
+     - 56.836
+     - 37.450
    * - slew_v_per_us
      - V/us
-     - 8.804
-     - 7.088
-     - 7.265
-     - 10.938
+     - 8.289
+     - 6.702
+     - 6.845
+     - 10.266
    * - error_mv (model against transistors)
      - mV
-     - 0.0408
-     - 0.0076
-     - 0.0174
-     - 0.1306
+     - 0.1249
+     - 1.1682
+     - 0.2479
+     - 0.7575
 
 At tt the other modes take these parameters from the same run (model_modes).
 
@@ -437,29 +439,29 @@ At tt the other modes take these parameters from the same run (model_modes).
      - gain 1
    * - gain
      -
-     - 7.99693
-     - 1.99975
-     - 0.99992
+     - 7.98743
+     - 1.99136
+     - 0.99696
    * - offset_mv
      - mV
-     - 3.1135
-     - -0.0583
-     - -0.5481
+     - 19.0780
+     - 4.9476
+     - 1.6630
    * - tau_ns
      - ns
-     - 86.216
-     - 26.253
-     - 17.727
+     - 90.112
+     - 28.434
+     - 19.071
    * - slew_v_per_us
      - V/us
-     - 6.756
-     - 6.566
-     - 3.304
+     - 6.421
+     - 6.201
+     - 3.151
    * - error_mv (model against transistors)
      - mV
-     - 0.0134
-     - 0.0199
-     - 0.0045
+     - 0.2505
+     - 0.0622
+     - 0.2456
 
 The parameters come from block runs that the model testbench makes at each corner through the signed-off netlists, the OTA and rz_bias extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient, drives the model with that run's own column voltage, vref and reset, and gives error_mv as the worst difference of the two outputs at the nine sampling instants. The model follows the settled output, not the transient: during the large rows at tt and gain 4 it differs from the transistors by up to 25.9 mV, and by less than 0.05 mV from 0.5 us after the transfer edge.
 

@@ -23,34 +23,34 @@ Every figure below comes from `signoff run signoff/armreadout.toml --release` at
 
 The rows of the specification run at gain 4 (code 1):
 
-| Row | Limit | Result | Worst at | From |
+| Row | Limit | Typical (tt) | Worst | Worst at |
 |---|---|---|---|---|
-| function_typical (read error) | at most 25 mV | 0.795 mV | tt | transistors |
-| function (read error) | at most 25 mV | 2.238 mV | ff_cold | transistors |
-| settling to 0.1% of a 1 V step | at most 1.5 us | 0.550 us | ss_hot | transistors |
-| settling_fast (stretch) | at most 1.0 us | 0.550 us | ss_hot | transistors |
-| gain | 3.96 to 4.04 | 3.9987 to 3.9994 | ff_cold | transistors |
-| phase_margin (hold loop) | at least 60 deg | 95.1 deg | ff_cold | transistors |
-| reset_phase_margin | at least 45 deg | 74.9 deg | ff_cold | transistors |
-| startup (reference after a ramp and after a start from zero current) | 4 to 25 uA | 8.03 to 13.34 uA | ss, -20 C, 3.0 V | transistors |
-| noise (estimate, 85 C) | at most 250 uV | 185.6 uV | ff_cold | transistors (.noise) |
-| offset, sigma of 30 samples | at most 3 mV | 0.315 mV | tt | transistors |
-| power | at most 1.3 mW | 0.380 mW | tt | transistors |
-| model (real-number model against the transistors) | at most 2 mV | 0.0076 to 0.1306 mV | ff_cold | model against transistors |
-| phase_margin_spread_deg (goal, stretch 5 deg) | | 1.51 deg | | transistors |
+| function_typical (read error) | at most 25 mV | 1.935 mV | 1.935 mV | tt |
+| function (read error) | at most 25 mV | 1.935 mV | 2.249 mV | ss_hot |
+| settling to 0.1% of a 1 V step | at most 1.5 us | 0.465 us | 0.580 us | ss_hot |
+| settling_fast (stretch) | at most 1.0 us | 0.465 us | 0.580 us | ss_hot |
+| gain | 3.96 to 4.04 | 3.9762 | 3.9738 | ff_cold |
+| phase_margin (hold loop) | at least 60 deg | 95.3 deg | 94.3 deg | ff_cold |
+| reset_phase_margin | at least 45 deg | 74.3 deg | 71.4 deg | ff_cold |
+| startup (reference after a ramp and after a start from zero current) | 4 to 25 uA | | 8.03 to 13.34 uA | ss_cold ramp=0.001 temp=-20.0 vdd=3.0; ff_cold ramp=1e-06 temp=85.0 vdd=3.6 |
+| noise (estimate, 85 C) | at most 250 uV | 183.4 uV | 191.0 uV | ff_cold |
+| offset, sigma of 30 samples | at most 3 mV | 0.381 mV | 0.381 mV | tt |
+| power | at most 1.3 mW | 0.380 mW | 0.380 mW | tt |
+| model (real-number model against the transistors) | at most 2 mV | 0.1249 mV | 1.1682 mV | ss_hot |
+| phase_margin_spread_deg (goal, stretch 5 deg) | | | 1.57 deg | |
 
 The project's own rows, over the four modes at every corner unless said otherwise (worst figure and where):
 
 | Row | Limit | Gain 8 | Gain 4 | Gain 2 | Gain 1 |
 |---|---|---|---|---|---|
-| gain_modes (gain over its nominal) | 0.99 to 1.01 | 0.99938 (ff_cold) | 0.99967 (ff_cold) | 0.99983 (ff_cold) | 0.99988 (ff_cold) |
-| function_modes (read error at the mode's step) | at most 25 mV | 5.80 mV (ff_cold) | 2.238 mV (ff_cold) | 0.810 mV (ss_hot) | 0.948 mV (ss_hot) |
-| settling_modes (to 0.1% of the mode's step) | at most 1.5 us, stretch 1.0 us | 0.880 us (ss_hot) | 0.550 us (ss_hot) | 0.438 us (ss_cold) | 0.415 us (ss_cold) |
-| phase_margin_modes (hold loop) | at least 60 deg | 93.7 deg (ff_cold) | 95.1 deg (ff_cold) | 94.2 deg (ff_cold) | 89.9 deg (ff_cold) |
-| noise estimate at 85 C | 250 uV (gains 8, 4), 500 uV (gain 2), 1 mV (gain 1) | 173.9 uV (ff_cold) | 185.6 uV (ff_cold) | 214.4 uV (ff_cold) | 284.5 uV (ff_cold) |
-| model_modes (tt only) | at most 2 mV | 0.0134 mV | (the locked row) | 0.0199 mV | 0.0045 mV |
+| gain_modes (gain over its nominal) | 0.99 to 1.01 | 0.99804 (ff_cold) | 0.99346 (ff_cold) | 0.99516 (ff_cold) | 0.99658 (ff_cold) |
+| function_modes (read error at the mode's step) | at most 25 mV | 5.872 mV (ff_cold) | 2.249 mV (ss_hot) | 2.761 mV (ss_hot) | 1.948 mV (ss_hot) |
+| settling_modes (to 0.1% of the mode's step) | at most 1.5 us, stretch 1.0 us | 0.924 us (ss_hot) | 0.580 us (ss_hot) | 0.463 us (ss_cold) | 0.434 us (ss_cold) |
+| phase_margin_modes (hold loop) | at least 60 deg | 93.9 deg (ff_cold) | 94.3 deg (ff_cold) | 92.9 deg (ff_cold) | 88.8 deg (ff_cold) |
+| noise estimate at 85 C | 250 uV (gains 8, 4), 500 uV (gain 2), 1 mV (gain 1) | 175.8 uV (ff_cold) | 191.0 uV (ff_cold) | 223.8 uV (ff_cold) | 291.2 uV (ff_cold) |
+| model_modes (tt only) | at most 2 mV | 0.2505 mV | (the locked row) | 0.0622 mV | 0.2456 mV |
 
-The other four codes read 0.99988 to 0.99992 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 and back, leaves the second row's read error at 5.63 mV at worst (mode_change, ff_cold, to gain 8). Supply power at tt is 0.380 mW against the project's own 0.45 mW (power_lean).
+The other four codes read 0.99535 to 0.99654 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 and back, leaves the second row's read error at 5.94 mV at worst (mode_change, ff_cold). Supply power at tt is 0.380 mW against the project's own 0.45 mW (power_lean).
 
 The planted faults fail their rows in that run. bank_section_short_of_a_unit fails the gain_modes row, startup_never_releases and startup_never_engages the startup row, and model_slip_reset_pmos_gate the model row. Each makes its slip in a leaf's schematic and in its layout script alike, so that the strip still matches its schematic.
 
