@@ -169,7 +169,7 @@ The sign-off corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V,
 Results
 -------
 
-Every figure in this section comes from one run, ``signoff run signoff/armreadout.toml --release`` at commit @COMMIT@, at the corner named. Every row simulates the capacitance-only extraction of the whole drawn strip (armreadout_core), with the output joined above it by spice/armreadout.spice, and no estimated wire load. signoff marks these figures "configured" in its values.csv. The model rows compare the real-number model with those same transistors.
+Every figure in this section comes from one run, ``signoff run signoff/armreadout.toml --release`` at commit db66b78, at the corner named. Every row simulates the capacitance-only extraction of the whole drawn strip (armreadout_core), with the output joined above it by spice/armreadout.spice, and no estimated wire load. signoff marks these figures "configured" in its values.csv. The model rows compare the real-number model with those same transistors.
 
 The rows of the specification run at gain 4.
 
@@ -185,14 +185,14 @@ The rows of the specification run at gain 4.
      - From
    * - function_typical (read error)
      - at most 25 mV
-     - 1.935 mV
-     - 1.935 mV
+     - 1.860 mV
+     - 1.860 mV
      - tt
      - transistors, strip extracted
    * - function (read error)
      - at most 25 mV
-     - 1.935 mV
-     - 2.249 mV
+     - 1.860 mV
+     - 2.198 mV
      - ss_hot
      - transistors, strip extracted
    * - settling to 0.1% of a 1 V step
@@ -209,32 +209,32 @@ The rows of the specification run at gain 4.
      - transistors, strip extracted
    * - gain
      - 3.96 to 4.04
-     - 3.9762
-     - 3.9738
+     - 3.9760
+     - 3.9736
      - ff_cold
      - transistors, strip extracted
    * - phase_margin (hold loop)
      - at least 60 deg
      - 95.3 deg
-     - 94.3 deg
+     - 94.4 deg
      - ff_cold
      - transistors, strip extracted
    * - reset_phase_margin
      - at least 45 deg
-     - 74.3 deg
-     - 71.4 deg
+     - 74.5 deg
+     - 71.6 deg
      - ff_cold
      - transistors, strip extracted
    * - startup (reference 20 us after a supply ramp and after a start from zero current)
      - 4 to 25 uA
      -
      - 8.03 and 13.34 uA
-     - ss_cold ramp=0.001 temp=-20.0 vdd=3.0; ff_cold ramp=1e-06 temp=85.0 vdd=3.6
+     - ss_cold, 3.0 V, -20 C, 1 ms ramp; ff_cold, 3.6 V, 85 C, 1 us ramp
      - transistors, strip extracted
    * - noise (estimate, 85 C)
      - at most 250 uV
-     - 183.4 uV
-     - 191.0 uV
+     - 183.2 uV
+     - 190.7 uV
      - ff_cold
      - transistors (.noise), strip extracted
    * - offset, sigma of 30 samples
@@ -251,8 +251,8 @@ The rows of the specification run at gain 4.
      - transistors, strip extracted
    * - model (real-number model against the transistors)
      - at most 2 mV
-     - 0.1249 mV
-     - 1.1682 mV
+     - 0.1255 mV
+     - 1.1714 mV
      - ss_hot
      - real-number model against transistors, strip extracted
    * - phase_margin_spread_deg (goal, stretch value 5 deg)
@@ -277,47 +277,47 @@ The project's rows of the gain modes run every mode at every corner, from the sa
    * - gain_modes (gain over its nominal)
      - 0.99 to 1.01
      - 0.99804 (ff_cold)
-     - 0.99346 (ff_cold)
-     - 0.99516 (ff_cold)
-     - 0.99658 (ff_cold)
+     - 0.99339 (ff_cold)
+     - 0.99515 (ff_cold)
+     - 0.99659 (ff_cold)
    * - function_modes (read error at the mode's test step)
      - at most 25 mV
-     - 5.872 mV (ff_cold)
-     - 2.249 mV (ss_hot)
-     - 2.761 mV (ss_hot)
-     - 1.948 mV (ss_hot)
+     - 6.268 mV (ff_cold)
+     - 2.198 mV (ss_hot)
+     - 2.734 mV (ss_hot)
+     - 1.934 mV (ss_hot)
    * - settling_modes (to 0.1% of the mode's test step)
      - at most 1.5 us, stretch 1.0 us
-     - 0.924 us (ss_hot)
+     - 0.925 us (ss_hot)
      - 0.580 us (ss_hot)
-     - 0.463 us (ss_cold)
+     - 0.462 us (ss_cold)
      - 0.434 us (ss_cold)
    * - phase_margin_modes (hold loop)
      - at least 60 deg
      - 93.9 deg (ff_cold)
-     - 94.3 deg (ff_cold)
-     - 92.9 deg (ff_cold)
+     - 94.4 deg (ff_cold)
+     - 93.0 deg (ff_cold)
      - 88.8 deg (ff_cold)
    * - noise estimate at 85 C
      - 250 uV at gains 8 and 4, 500 uV at gain 2, 1 mV at gain 1
-     - 175.8 uV (ff_cold)
-     - 191.0 uV (ff_cold)
-     - 223.8 uV (ff_cold)
-     - 291.2 uV (ff_cold)
+     - 175.9 uV (ff_cold)
+     - 190.7 uV (ff_cold)
+     - 222.6 uV (ff_cold)
+     - 289.8 uV (ff_cold)
    * - model_modes (tt only)
      - at most 2 mV
-     - 0.2505 mV
+     - 0.2518 mV
      - the locked model row
-     - 0.0622 mV
-     - 0.2456 mV
+     - 0.5060 mV
+     - 0.2465 mV
 
-At tt the four modes settle in @TT_SETTLE@ us and read errors of @TT_READ@ mV, from gain 8 to gain 1. The four other codes read @OTHER_CODES@ of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 or back, leaves the second row's read error at @MODE_CHANGE@ at worst (mode_change). Supply power at tt is @POWER@ mW against the project's own bound of 0.45 mW (power_lean).
+At tt the four modes settle in 0.737, 0.465, 0.379 and 0.347 us and read errors of 4.858, 1.860, 2.665 and 1.817 mV, from gain 8 to gain 1. The four other codes read 0.99534 to 0.99654 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 or back, leaves the second row's read error at 6.35 mV (ff_cold, into gain 8) at worst (mode_change). Supply power at tt is 0.380 mW against the project's own bound of 0.45 mW (power_lean).
 
-The drawn strip reads a gain 0.2 to 0.7% below nominal where the schematic read 0.01 to 0.06% below. The extraction puts 52 fF between x and vss, most of it the vss shields around x and the x pads' share of the top plates, which lowers the hold loop's feedback factor, and each bank section carries about 0.25 fF a unit of its lead under its own out plate, which Cs does not. Gain 4, the specification's mode, reads @GAIN4@ of its nominal at worst, inside its 1%.
+The drawn strip reads a gain 0.2 to 0.7% below nominal where the schematic read 0.01 to 0.06% below. The extraction puts 52 fF between x and vss, most of it the vss shields around x and the x pads' share of the top plates, which lowers the hold loop's feedback factor, and each bank section carries about 0.25 fF a unit of its lead under its own out plate, which Cs does not. Gain 4, the specification's mode, reads 0.99339 of its nominal at worst, inside its 1%.
 
 The noise is higher at the low gains because the hold-phase output noise and the output sample are divided by a smaller gain. Gain 8 settles slowest, because its feedback factor is the smallest and its hold loop crosses lowest (1.47 MHz at ss_hot, 1.86 MHz at tt), and the zero of the nulling device slows its dominant settling a little more. The hold-loop margin is least at gain 1, whose feedback factor of about 0.45 brings the crossover closest to the second pole.
 
-The run ends in SIGNOFF PASS. Its planted faults fail their rows as they must: bank_section_short_of_a_unit (the bank's 4-unit section drawn with three units, in the schematic and the layout) fails gain_modes at gain 1, startup_never_releases and startup_never_engages fail the startup row, and model_slip_reset_pmos_gate fails the model row. Note that the noise figure is an estimate, because ngspice has no periodic noise analysis. It adds, in power and referred to the input, the reset-phase noise of x against the column scaled by (Cs + Cx)/Cs, the hold-phase output noise divided by the gain, and kT/C of the 1 pF output sample divided by the gain, all at 85 C. It counts the IP's own blocks only, and prints the testbench's pixel follower, rig resistors and next-stage switch apart. On the flat extraction each device is placed in its block by the nets that it touches. At tt and gain 4 the blocks give, input-referred, @NOISE_BLOCKS@.
+The run ends in SIGNOFF PASS. Its planted faults fail their rows as they must: bank_section_short_of_a_unit (the bank's 4-unit section drawn with three units, in the schematic and the layout) fails gain_modes at gain 1, startup_never_releases and startup_never_engages fail the startup row, and model_slip_reset_pmos_gate fails the model row. Note that the noise figure is an estimate, because ngspice has no periodic noise analysis. It adds, in power and referred to the input, the reset-phase noise of x against the column scaled by (Cs + Cx)/Cs, the hold-phase output noise divided by the gain, and kT/C of the 1 pF output sample divided by the gain, all at 85 C. It counts the IP's own blocks only, and prints the testbench's pixel follower, rig resistors and next-stage switch apart. On the flat extraction each device is placed in its block by the nets that it touches. At tt and gain 4 the blocks give, input-referred, 132.4 uV from the OTA, 112.8 uV from gm_bias, 37.6 uV from the column source, 39.6 uV from the CDS switches and 1.7 uV from rz_bias, 183.2 uV in all.
 
 Each drawn cell and the pair of strips pass a sign-off of their own at the same commit, each with one row on that block with it alone extracted (Layout gives the cells, ``signoff run signoff/NAME.toml --release``, SIGNOFF PASS each). The project's own measurement of LU.b and the wide-metal spacing (``make rules``) passes on every drawn cell, the strip and the pair, where the kit's deck as signoff runs it does not measure these rules fully (the tool rows kit_drc_lu_b and kit_drc_wide_metal of signoff/pending).
 
@@ -398,34 +398,34 @@ The figures below are at gain 4, from the release run named above.
      - ff_cold
    * - gain
      -
-     - 3.97679
-     - 3.98379
-     - 3.97941
-     - 3.97022
+     - 3.97655
+     - 3.98358
+     - 3.97919
+     - 3.96995
    * - offset_mv
      - mV
-     - 10.3653
-     - 7.3033
-     - 8.2515
-     - 12.7194
+     - 10.5269
+     - 7.4256
+     - 8.3720
+     - 12.9299
    * - tau_ns
      - ns
-     - 49.356
-     - 63.857
-     - 56.836
-     - 37.450
+     - 49.296
+     - 63.790
+     - 56.776
+     - 37.390
    * - slew_v_per_us
      - V/us
-     - 8.289
-     - 6.702
-     - 6.845
-     - 10.266
+     - 8.293
+     - 6.706
+     - 6.847
+     - 10.273
    * - error_mv (model against transistors)
      - mV
-     - 0.1249
-     - 1.1682
-     - 0.2479
-     - 0.7575
+     - 0.1255
+     - 1.1714
+     - 0.2505
+     - 0.7583
 
 At tt the other modes take these parameters from the same run (model_modes).
 
@@ -439,29 +439,29 @@ At tt the other modes take these parameters from the same run (model_modes).
      - gain 1
    * - gain
      -
-     - 7.98743
-     - 1.99136
-     - 0.99696
+     - 7.98745
+     - 1.99133
+     - 0.99697
    * - offset_mv
      - mV
-     - 19.0780
-     - 4.9476
-     - 1.6630
+     - 19.3991
+     - 5.0094
+     - 1.6787
    * - tau_ns
      - ns
-     - 90.112
-     - 28.434
-     - 19.071
+     - 90.165
+     - 28.253
+     - 18.962
    * - slew_v_per_us
      - V/us
      - 6.421
-     - 6.201
+     - 6.202
      - 3.151
    * - error_mv (model against transistors)
      - mV
-     - 0.2505
-     - 0.0622
-     - 0.2456
+     - 0.2518
+     - 0.5060
+     - 0.2465
 
 The parameters come from block runs that the model testbench makes at each corner through the signed-off netlists, the OTA and rz_bias extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient, drives the model with that run's own column voltage, vref and reset, and gives error_mv as the worst difference of the two outputs at the nine sampling instants. The model follows the settled output, not the transient: during the large rows at tt and gain 4 it differs from the transistors by up to 25.9 mV, and by less than 0.05 mV from 0.5 us after the transfer edge.
 
@@ -501,7 +501,7 @@ The replica bias is what sets armreadout apart, so it has its own comparison. Te
      - 1.210 to 10.54
      -
 
-Without its zero the reset loop has 27 to 29 deg of margin at every corner and crossing, and the gain-1 hold loop misses 60 deg at 7 of the 18. A fixed gate, set to the replica's vrz at tt, moves the zero so far that the reset loop misses its 45 deg at slow MOS with best-case passives (ss_cold_bcs) in every mode, where R_Z·gm6 reads 10.5. What the replica buys is a reset-loop margin of 78.2 deg or more at every corner and crossing with a second stage of 35 uA, because its zero stays on the second pole that the lean stage leaves near the crossover. Settling is the one figure that the zero slows, by a few percent in every mode, as the budget of the lean loop counted. The table of every corner and code is in Replica bias against a fixed gate and R_Z = 0.
+Without its zero the reset loop has 27 to 29 deg of margin at every corner and crossing, and the gain-1 hold loop misses 60 deg at 7 of the 18. A fixed gate, set to the replica's vrz at tt, moves the zero so far that the reset loop misses its 45 deg at slow MOS with best-case passives (ss_cold_bcs) in every mode, where R_Z·gm6 reads 10.5. What the replica buys is a reset-loop margin of 78.2 deg or more at every corner and crossing of the comparison, which runs on the schematic netlists, with a second stage of 35 uA (the drawn strip's own sign-off reads 71.6 deg at worst, at ff_cold), because its zero stays on the second pole that the lean stage leaves near the crossover. Settling is the one figure that the zero slows, by a few percent in every mode, as the budget of the lean loop counted. The table of every corner and code is in Replica bias against a fixed gate and R_Z = 0.
 
 .. figure:: plot_rz_gm6.png
 
@@ -510,12 +510,12 @@ Without its zero the reset loop has 27 to 29 deg of margin at every corner and c
 Layout
 ------
 
-The column is one strip 20 um wide, the width of two 10 um pixel columns when readouts sit at the top and the bottom of the array, and @HEIGHT@ um tall. Each leaf is drawn to that width by a Magic Tcl script of its own (layout/CELL.tcl, ``make layout``), tall and narrow, with every device turned so that its fingers stack along the strip. layout/armreadout.tcl stacks the five leaves by abutment and joins them with straight vertical buses on Metal4, and no router. It writes three cells: armreadout_core, the strip with the OTA's output (ota_out) and the cds's out apart, which the sign-off simulates so that the loop testbenches can open the loop there; armreadout, the complete strip with the two joined, which a chip places; and armreadout_pair, two strips abutted, for the neighbour's crosstalk.
+The column is one strip 20 um wide, the width of two 10 um pixel columns when readouts sit at the top and the bottom of the array, and 527.38 um tall. Each leaf is drawn to that width by a Magic Tcl script of its own (layout/CELL.tcl, ``make layout``), tall and narrow, with every device turned so that its fingers stack along the strip. layout/armreadout.tcl stacks the five leaves by abutment and joins them with straight vertical buses on Metal4, and no router. It writes three cells: armreadout_core, the strip with the OTA's output (ota_out) and the cds's out apart, which the sign-off simulates so that the loop testbenches can open the loop there; armreadout, the complete strip with the two joined, which a chip places; and armreadout_pair, two strips abutted, for the neighbour's crosstalk.
 
 Floor plan
 ~~~~~~~~~~
 
-From the bottom edge, in the strip's own coordinates (layout/armreadout.tcl prints them):
+From the bottom edge, in the strip's own coordinates as layout/armreadout.tcl places the cells and prints them. The GDS's bounding box, which signoff measures, reaches 0.44 um higher, to 527.38 um, because of the layers that Magic grows as it writes the GDS.
 
 .. list-table::
    :header-rows: 1
@@ -661,14 +661,14 @@ Cells
      - 20 x 31.65
      - the sink drawn finger for finger as gm_bias's vbn diode, with dummies
 
-In the cds the order of the units is common-centroid for gains 4, 2 and 1 and puts Cf0 beside the centre, so that one unit against eight (gain 8) and eight against eight (gain 1) both match. Every unit is its own cap_cmim, its bottom plate on col (Cs) or out (Cf0 and the bank), and its top plate contacted by a TopMetal1 pad at one corner, because the kit generator's TopMetal1 over the whole plate put 0.87 fF of fringe between x and out on Cf0 alone. An x pad never faces a bank pad or an out plate across a gap, and a bank pad faces a Cs unit. x runs on its own spine at the left edge, behind a vss wall against the neighbouring strip, with vss Metal2 and Metal3 over the x-side switches. The bank spines run under the column 1.1 um apart, with vss lines between them and a vss Metal4 cover over them. The extraction of the strip puts @STRIP_COUPLING@ fF between x and out, the OTA's output and the three sections together, against the 0.4 fF that gain 8 allows.
+In the cds the order of the units is common-centroid for gains 4, 2 and 1 and puts Cf0 beside the centre, so that one unit against eight (gain 8) and eight against eight (gain 1) both match. Every unit is its own cap_cmim, its bottom plate on col (Cs) or out (Cf0 and the bank), and its top plate contacted by a TopMetal1 pad at one corner, because the kit generator's TopMetal1 over the whole plate put 0.87 fF of fringe between x and out on Cf0 alone. An x pad never faces a bank pad or an out plate across a gap, and a bank pad faces a Cs unit. x runs on its own spine at the left edge, behind a vss wall against the neighbouring strip, with vss Metal2 and Metal3 over the x-side switches. The bank spines run under the column 1.1 um apart, with vss lines between them and a vss Metal4 cover over them. The extraction of the strip puts 0.340 fF between x and out, the OTA's output and the three sections together, against the 0.4 fF that gain 8 allows.
 
-Each configuration's sizes come from the bounding boxes of its own release run at commit @COMMIT@. The strip's extraction is simulated in every row of signoff/armreadout.toml.
+Each configuration's sizes come from the bounding boxes of its own release run at commit db66b78. The strip's extraction is simulated in every row of signoff/armreadout.toml.
 
 MIM area
 ~~~~~~~~
 
-The kit recommends at most 174800 um² of MIM on a chip (MIM.gR, which its DRC deck does not check). A column holds @MIM@ um² of it (the mim bench of the same run, from the strip's extraction): 1318 um² in the 16 units of 125 fF, 165 um² in the two dummy units and 998 um² in the 1.5 pF Miller capacitor. The recommendation therefore allows @COLUMNS@ columns on a chip, and a sensor with more columns, or with the next stage's 1 pF sampling capacitors in MIM as well, exceeds it.
+The kit recommends at most 174800 um² of MIM on a chip (MIM.gR, which its DRC deck does not check). A column holds 2480.9 um² of it (the mim bench of the same run, from the strip's extraction): 1318 um² in the 16 units of 125 fF, 165 um² in the two dummy units and 998 um² in the 1.5 pF Miller capacitor. The recommendation therefore allows 70 columns on a chip, and a sensor with more columns, or with the next stage's 1 pF sampling capacitors in MIM as well, exceeds it.
 
 .. figure:: layout_armreadout.png
 
