@@ -326,7 +326,7 @@ The rows of the column, gain, loop, start-up and noise testbenches also hold in 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (scripts/plots.tcl and the gnuplot scripts in scripts/plots/) from the folders of the run above, and of ``make gain-mismatch`` and ``make fixed-gate`` at the same commit.
+The plots are drawn by ``make plots`` (scripts/plots.tcl and the gnuplot scripts in scripts/plots/). The settling, loop, noise and model plots come from the folders of the release run above, on the drawn strip. The gain-mismatch and R_Z·gm6 plots come from ``make gain-mismatch`` and ``make fixed-gate`` at commit 7cb0d07, with the OTA and rz_bias extracted and the other leaves schematic, and were not run again on the strip.
 
 .. figure:: plot_settling.png
 
