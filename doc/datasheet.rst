@@ -463,7 +463,7 @@ At tt the other modes take these parameters from the same run (model_modes).
      - 0.5060
      - 0.2465
 
-The parameters come from block runs that the model testbench makes at each corner through the signed-off netlists, the OTA and rz_bias extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient, drives the model with that run's own column voltage, vref and reset, and gives error_mv as the worst difference of the two outputs at the nine sampling instants. The model follows the settled output, not the transient: during the large rows at tt and gain 4 it differs from the transistors by up to 25.9 mV, and by less than 0.05 mV from 0.5 us after the transfer edge.
+The parameters come from block runs that the model testbench makes at each corner through the signed-off netlist, the drawn strip extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient, drives the model with that run's own column voltage, vref and reset, and gives error_mv as the worst difference of the two outputs at the nine sampling instants. The model follows the settled output, not the transient: during the large rows at tt and gain 4 it differs from the transistors by up to 25.9 mV, and by less than 0.05 mV from 0.5 us after the transfer edge.
 
 The testbench takes the gain code from the sign-off row (SIGNOFF_CODE, code 1 when unset) and makes the same three runs at that code, with the levels scaled to the mode as in benches/parts/gain_code.spice. The floating-diffusion reset is 2.9 V for gains under 4, the step run falls by the mode's test step (0.6 V at out for gains under 1.5, 1 V otherwise), the gain rows fall by 0.2 and 1 times that step, and the ramp falls in eight equal steps to 1.2 times it, every level rounded to 1 mV. At code 1 these are the levels given above. The project row model_modes runs gains 8, 2 and 1 at tt.
 
