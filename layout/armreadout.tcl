@@ -25,8 +25,8 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# bounding box of a cell, and the centre of one of its labels, in its own coordinates
-# a selection left in place stops the next load from changing the edit cell
+# bounding box of a cell, and the centre of one of its labels, in its own coordinates. A
+# selection left in place stops the next load from changing the edit cell.
 proc extent {cell} {
     load $cell
     select top cell
@@ -35,13 +35,15 @@ proc extent {cell} {
     return $values
 }
 
+# findlabel only prints when it finds nothing, so the box is parked far away to tell
 proc label_at {cell name} {
     load $cell
-    box values 0 0 0 0
-    if {[catch {findlabel $name}]} {
+    box values -1000um -1000um -1000um -1000um
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 == -1000 && $y1 == -1000} {
         error "$cell has no label $name"
     }
-    lassign [box values] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
