@@ -1,6 +1,7 @@
 # input-referred noise estimate of the noise bench, from the parts that the deck prints in run.log
 
 source [file join [file dirname [file normalize [info script]]] cli.tcl]
+source [file join [file dirname [file normalize [info script]]] extracted.tcl]
 
 namespace eval noise_sum {
     variable boltzmann 1.380649e-23
@@ -46,25 +47,18 @@ namespace eval noise_sum {
 # terminals, bulk included, all lie on one net is a dummy that no noise leaves, and the 1e15 ohm
 # ties that the sign-off puts on floating nets are as quiet: both are called inert. A dummy on any
 # other net still adds the noise of its junctions to the bulk, so it counts with that net's block.
-proc noise_sum::strip_blocks {netlist} {
+proc noise_sum::strip_blocks {text source} {
     variable strip_cell
     variable net_rules
     set blocks [dict create]
-    set inside 0
-    set found 0
-    foreach line [split [string tolower [cli::read_text $netlist "strip netlist"]] \n] {
+    foreach line [lrange [extracted::subckt_lines $text $strip_cell] 1 end] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] eq ".subckt"} {
-            set inside [expr {[lindex $fields 1] eq $strip_cell}]
-            set found [expr {$found || $inside}]
+        set name [lindex $fields 0]
+        if {[regexp {^rfloat[0-9]+$} $name]} {
+            dict set blocks $name inert
             continue
         }
-        if {!$inside} continue
-        if {[regexp {^rfloat[0-9]+$} [lindex $fields 0]]} {
-            dict set blocks [lindex $fields 0] inert
-            continue
-        }
-        if {[string index $line 0] ne "x"} continue
+        if {[string index $name 0] ne "x"} continue
         set nets {}
         foreach field [lrange $fields 1 end] {
             if {[string first = $field] >= 0} break
@@ -72,29 +66,26 @@ proc noise_sum::strip_blocks {netlist} {
         }
         set nets [lrange $nets 0 end-1]
         if {[llength $nets] < 2} {
-            error "unparsed device of $netlist: $line"
+            error "unparsed device of $source: $line"
         }
         if {[llength [lsort -unique $nets]] == 1} {
-            dict set blocks [lindex $fields 0] inert
+            dict set blocks $name inert
             continue
         }
         set block ""
-        foreach {pattern name} $net_rules {
+        foreach {pattern block_name} $net_rules {
             foreach net $nets {
                 if {[regexp $pattern $net]} {
-                    set block $name
+                    set block $block_name
                     break
                 }
             }
             if {$block ne ""} break
         }
         if {$block eq ""} {
-            error "device [lindex $fields 0] of $netlist touches no net of a block: $line"
+            error "device $name of $source touches no net of a block: $line"
         }
-        dict set blocks [lindex $fields 0] $block
-    }
-    if {!$found} {
-        error "no .subckt $strip_cell in $netlist"
+        dict set blocks $name $block
     }
     return $blocks
 }
@@ -331,8 +322,11 @@ proc noise_sum::measure {path} {
     check_op $values
     set netlist [file join [file dirname $path] cells.spice]
     set strip [dict create]
-    if {[file exists $netlist] && [regexp -nocase -line "^\\.subckt\\s+$strip_cell\\s" [cli::read_text $netlist "strip netlist"]]} {
-        set strip [strip_blocks $netlist]
+    if {[file exists $netlist]} {
+        set text [cli::read_text $netlist "strip netlist"]
+        if {[regexp -nocase -line "^\\.subckt\\s+$strip_cell\\s" $text]} {
+            set strip [strip_blocks $text $netlist]
+        }
     }
     foreach phase $phases {
         set spectra_path [file join [file dirname $path] noise_$phase.raw]

@@ -186,17 +186,22 @@ test noise-script-figure {the script prints the estimate and says that it is one
     list [regexp {noise_uv = 122\.1} $output] [regexp {estimate} $output]
 } -result {1 1}
 
+proc strip_case {name} {
+    set path [file join $::cases $name]
+    noise_sum::strip_blocks [cli::read_text $path netlist] $path
+}
+
 test noise-strip-blocks {each device of a flat strip goes to the block whose net it touches} -body {
-    set blocks [noise_sum::strip_blocks [file join $::cases noise_strip.spice]]
+    set blocks [strip_case noise_strip.spice]
     lmap name {x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 rfloat0} {dict get $blocks $name}
 } -result {ota ota rz_bias bias source cds rz_bias bias inert rz_bias cds inert}
 
 test noise-strip-stray {a device of the strip that touches no net of a block fails} -body {
-    noise_sum::strip_blocks [file join $::cases noise_strip_stray.spice]
+    strip_case noise_strip_stray.spice
 } -returnCodes error -match glob -result {device x3 of * touches no net of a block: *}
 
 test noise-strip-missing {a netlist without the strip fails} -body {
-    noise_sum::strip_blocks [file join $::cases coupling_good.spice]
+    strip_case coupling_good.spice
 } -returnCodes error -match glob -result {no .subckt armreadout_core in *}
 
 proc strip_devices {inert} {
@@ -207,18 +212,18 @@ proc strip_devices {inert} {
 }
 
 test noise-strip-group {a flat strip's devices add into their blocks, the bench's by path} -body {
-    set blocks [noise_sum::strip_blocks [file join $::cases noise_strip.spice]]
+    set blocks [strip_case noise_strip.spice]
     set powers [noise_sum::group [strip_devices 0.0] spectra $blocks]
     lmap block {ota rz_bias bias source cds pixel rig next} {dict get $powers $block}
 } -result {4.0 0.25 1.0 0.5 2.0 9.0 1.0 3.0}
 
 test noise-strip-inert-loud {an inert device with more than a trace of the noise fails} -body {
-    set blocks [noise_sum::strip_blocks [file join $::cases noise_strip.spice]]
+    set blocks [strip_case noise_strip.spice]
     noise_sum::group [strip_devices 1e-6] spectra $blocks
 } -returnCodes error -match glob -result {inert devices of spectra give 4.82e-08 of its noise power}
 
 test noise-strip-unlisted {a device under xcore that the strip netlist does not hold fails} -body {
-    set blocks [noise_sum::strip_blocks [file join $::cases noise_strip.spice]]
+    set blocks [strip_case noise_strip.spice]
     noise_sum::group [dict create n.xcore.x99.nsg13_hv_nmos 1.0] spectra $blocks
 } -returnCodes error -result {device n.xcore.x99.nsg13_hv_nmos of spectra belongs to no block}
 
