@@ -112,11 +112,16 @@ proc model_bench::use_mode {mode} {
 
 # levels
 
+# the ramp starts with a dark row, its pixel at the reset level, and keeps clear of the block runs
 proc model_bench::check_levels {} {
+    variable fd_reset
     variable fd_gain
     variable fd_step_level
     variable fd_ramp
     variable level_separation
+    if {[lindex $fd_ramp 0] != $fd_reset} {
+        error "the ramp's first level [lindex $fd_ramp 0] V is not the reset level $fd_reset V"
+    }
     foreach ramp_level $fd_ramp {
         foreach block_level [concat $fd_gain [list $fd_step_level]] {
             if {abs($ramp_level - $block_level) < $level_separation} {
@@ -583,6 +588,13 @@ proc model_bench::compare {record model_out threshold instants} {
     return $samples
 }
 
+# The model's output in a row whose pixel stays at its reset level is vref + offset. dark_error
+# compares it with the transistors' out at that row's sampling instant, model less transistors in mV.
+proc model_bench::dark_error {record threshold t offset_v} {
+    set sample [sample_at $record $threshold $t]
+    return [expr {([dict get $sample vref] + $offset_v - [dict get $sample out]) * 1e3}]
+}
+
 # the largest absolute difference, and the first entry that has it
 proc model_bench::worst {samples} {
     if {[llength $samples] == 0} {
@@ -683,7 +695,8 @@ proc model_bench::main {argv} {
     run_model $binary $input $output
     set model_out [read_model_output $output [dict get $ramp time]]
 
-    set samples [compare $ramp $model_out $threshold [sampling_instants $ramp_rows]]
+    set instants [sampling_instants $ramp_rows]
+    set samples [compare $ramp $model_out $threshold $instants]
     lassign [worst $samples] error_mv worst_index
     write_wave [file join $directory model_wave.dat] $ramp $model_out
     write_samples [file join $directory model_samples.dat] $samples
@@ -693,6 +706,7 @@ proc model_bench::main {argv} {
     puts [format "tau_ns = %.3f" [dict get $parameters tau_ns]]
     puts [format "slew_v_per_us = %.3f" [dict get $parameters slew_v_per_us]]
     puts [format "error_mv = %.4f" $error_mv]
+    puts [format "dark_error_mv = %.4f" [expr {abs([dark_error $ramp $threshold [lindex $instants 0] [dict get $fit offset_v]])}]]
     puts [format "error_mv is the real-number model in Verilator against the transistors at code %d (gain %.4g), worst of %d sampling instants, at a column step of %.4f V" \
         $code $gain_nominal [llength $samples] [lindex $samples $worst_index 1]]
 }

@@ -141,6 +141,15 @@ test model-held-level {the column step counts from the level held when reset fel
     expr {abs([dict get $sample dvcol] - 0.1) < 1e-9}
 } -result 1
 
+# a dark row whose out settles 4.2 mV above vref, against a model offset of 10.5 mV and of 1.0 mV
+test model-dark-error {the model's dark output less the transistors', with its sign} -body {
+    set record [synthetic_record 3e-6 1e-8 {t {
+        list 1.6 0.8 [expr {$t < 1e-6 ? 3.3 : 0.0}] [expr {$t < 1.2e-6 ? 0.8 : 0.8042}] 0.8
+    }}]
+    list [format %.4f [model_bench::dark_error $record 1.65 2.7e-6 0.0105]] \
+        [format %.4f [model_bench::dark_error $record 1.65 2.7e-6 0.001]]
+} -result {6.3000 -3.2000}
+
 # a ramp of nine rows; the model's out differs by a known amount at each sampling instant
 set ramp_errors_mv {0.10 -0.30 0.20 0.05 -1.25 0.40 0.00 0.90 -0.15}
 proc ramp_record {} {
@@ -223,6 +232,14 @@ test model-levels-shared {a ramp level equal to a gain level fails} -body {
 } -cleanup {
     set model_bench::fd_ramp $kept
 } -returnCodes error -match glob -result {ramp level 2.541 V lies within 5.0 mV of block-run level 2.541 V}
+
+test model-levels-no-dark-row {a ramp that starts below the reset level fails} -body {
+    set kept $model_bench::fd_ramp
+    set model_bench::fd_ramp [lreplace $kept 0 0 2.59]
+    model_bench::check_levels
+} -cleanup {
+    set model_bench::fd_ramp $kept
+} -returnCodes error -result {the ramp's first level 2.59 V is not the reset level 2.6 V}
 
 # pwl times and levels of a deck line, with suffixes and parameters resolved
 proc pwl_values {line parameters} {
