@@ -13,6 +13,7 @@ namespace eval model_bench {
     variable transfer_fall 50e-9
     variable sample 2.7e-6
     variable edge 2e-9
+    variable time_guard 1e-12
 
     # gain code and its floating-diffusion levels, set by use_mode
     variable code
@@ -344,17 +345,41 @@ proc model_bench::read_record {path names} {
     return $record
 }
 
-# the column level held at the last point before t with reset above the threshold, as the model holds it
+# time since the start of the row that holds t
+proc model_bench::row_phase {t} {
+    variable row
+    variable time_guard
+    return [expr {$t - floor(($t + $time_guard) / $row) * $row}]
+}
+
+# whether t lies in its row up to where reset starts to fall
+proc model_bench::before_fall {t} {
+    variable reset_fall
+    variable time_guard
+    return [expr {[row_phase $t] <= $reset_fall + $time_guard}]
+}
+
+# Reset's falling edge pulls col down through the reset gate and Cs for a few tens of ns, while a
+# user's column holds still. The column level is therefore held at the last point of t's row with
+# reset high at or before the start of that edge, and the model's reset falls there too.
 proc model_bench::held_level {record threshold t} {
+    variable reset_fall
+    variable time_guard
+    set phase [row_phase $t]
+    if {$phase < $reset_fall - $time_guard} {
+        error "[format %.4g $t] s lies before reset falls in its row"
+    }
+    set start [expr {$t - $phase}]
     set times [dict get $record time]
     set columns [dict get $record v(col)]
     set resets [dict get $record v(reset)]
-    for {set i [settle::index_at $times $t]} {$i >= 0} {incr i -1} {
+    set last [settle::index_at $times [expr {$start + $reset_fall + $time_guard}]]
+    for {set i $last} {$i >= 0 && [lindex $times $i] >= $start - $time_guard} {incr i -1} {
         if {[lindex $resets $i] > $threshold} {
             return [lindex $columns $i]
         }
     }
-    error "reset never high before [format %.4g $t] s"
+    error "reset never high in the row before [format %.4g [expr {$start + $reset_fall}]] s"
 }
 
 # column step, out and vref at a sampling instant; dvcol is positive for a falling column
@@ -506,11 +531,12 @@ proc model_bench::fit_step {record threshold gain offset_v {nominal 1.0}} {
 
 # the model
 
-# one line per record point: time, column, vref, and reset as 0 or 1 at half the supply
+# one line per record point: time, column, vref, and reset as 0 or 1 at half the supply, falling
+# where the bench's reset starts to fall
 proc model_bench::write_model_input {path record threshold} {
     set channel [open $path w]
     foreach t [dict get $record time] column [dict get $record v(col)] vref [dict get $record v(vref)] reset [dict get $record v(reset)] {
-        puts $channel [format "%.12e %.9f %.9f %d" $t $column $vref [expr {$reset > $threshold ? 1 : 0}]]
+        puts $channel [format "%.12e %.9f %.9f %d" $t $column $vref [expr {$reset > $threshold && [before_fall $t] ? 1 : 0}]]
     }
     close $channel
 }

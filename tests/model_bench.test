@@ -141,6 +141,38 @@ test model-held-level {the column step counts from the level held when reset fel
     expr {abs([dict get $sample dvcol] - 0.1) < 1e-9}
 } -result 1
 
+# reset falls from 1.000 to 1.002 us and pulls col 2 mV down until 1.05 us, then the column falls 0.1 V
+set edge_dip {t {
+    set reset [expr {$t <= 1.0e-6 ? 3.3 : ($t >= 1.002e-6 ? 0.0 : 3.3 * (1.002e-6 - $t) / 2e-9)}]
+    set column [expr {$t < 1.2e-6 ? 1.6 : 1.5}]
+    if {$t > 1.0002e-6 && $t < 1.05e-6} {
+        set column [expr {$column - 0.002}]
+    }
+    list $column 0.8 $reset 1.2 0.8
+}}
+
+test model-held-level-edge {the held level is read before reset's edge, not in the dip that the edge makes} -body {
+    set sample [model_bench::sample_at [synthetic_record 3e-6 0.5e-9 $edge_dip] 1.65 2.7e-6]
+    format %.6f [dict get $sample dvcol]
+} -result 0.100000
+
+test model-held-level-second-row {a sampling instant of the second row counts from that row's held level} -body {
+    set record [synthetic_record 6e-6 1e-8 {t {
+        set phase [expr {$t - 3e-6 * floor($t / 3e-6)}]
+        set level [expr {$t < 3e-6 ? 1.6 : 1.55}]
+        list [expr {$phase < 1.2e-6 ? $level : $level - 0.1}] 0.8 [expr {$phase < 1e-6 && $phase > 1e-9 ? 3.3 : 0.0}] 1.2 0.8
+    }}]
+    format %.6f [dict get [model_bench::sample_at $record 1.65 5.7e-6] dvcol]
+} -result 0.100000
+
+test model-held-level-reset-low {a row whose reset is never high fails} -body {
+    model_bench::sample_at [synthetic_record 3e-6 1e-8 {t {list 1.6 0.8 0.0 1.2 0.8}}] 1.65 2.7e-6
+} -returnCodes error -result {reset never high in the row before 1e-06 s}
+
+test model-held-level-in-reset {an instant before reset falls has no held level} -body {
+    model_bench::sample_at [synthetic_record 3e-6 1e-8 $edge_dip] 1.65 0.5e-6
+} -returnCodes error -result {5e-07 s lies before reset falls in its row}
+
 # a dark row whose out settles 4.2 mV above vref, against a model offset of 10.5 mV and of 1.0 mV
 test model-dark-error {the model's dark output less the transistors', with its sign} -body {
     set record [synthetic_record 3e-6 1e-8 {t {
@@ -442,6 +474,16 @@ test model-input-reset {the model's reset is 1 above half the supply} -body {
     model_bench::write_model_input $path $record 1.65
     lmap line [split [string trim [cli::read_text $path input]] \n] {lindex $line 3}
 } -result {1 1 0}
+
+test model-input-reset-edge {the model's reset falls where the bench's reset starts to fall, and rises at half the supply} -body {
+    set times {0.9995e-6 1.0e-6 1.0005e-6 1.001e-6 1.0015e-6 2.9e-6 3.0e-6 3.0005e-6 3.001e-6 3.002e-6 3.5e-6 4.0e-6 4.0005e-6}
+    set resets {3.3 3.3 2.5 1.7 0.8 0.0 0.0 0.8 1.7 3.3 3.3 3.3 2.5}
+    set count [llength $times]
+    set record [dict create time $times v(col) [lrepeat $count 1.6] v(vref) [lrepeat $count 0.8] v(reset) $resets v(out) [lrepeat $count 0.8]]
+    set path [file join $::scratch input_edge.dat]
+    model_bench::write_model_input $path $record 1.65
+    lmap line [split [string trim [cli::read_text $path input]] \n] {lindex $line 3}
+} -result {1 1 0 0 0 0 0 0 1 1 1 1 0}
 
 # damaged ngspice output
 
