@@ -169,7 +169,7 @@ The sign-off corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V,
 Results
 -------
 
-Every figure in this section comes from one run, ``signoff run signoff/armreadout.toml --release`` at commit db66b78, at the corner named. Every row simulates the capacitance-only extraction of the whole drawn strip (armreadout_core), with the output joined above it by spice/armreadout.spice, and no estimated wire load. signoff marks these figures "configured" in its values.csv. The model rows compare the real-number model with those same transistors.
+Every figure in this section comes from one run, ``signoff run signoff/armreadout.toml --release`` at commit db66b78, at the corner named, except the model rows. Those come from ``signoff sim signoff/armreadout.toml model`` at commit 4063a6c, which runs the model testbench at every corner and code that the rows name, on the same drawn strip. Every row simulates the capacitance-only extraction of the whole drawn strip (armreadout_core), with the output joined above it by spice/armreadout.spice, and no estimated wire load. signoff marks these figures "configured" in its values.csv. The model rows compare the real-number model with those same transistors.
 
 The rows of the specification run at gain 4.
 
@@ -251,9 +251,9 @@ The rows of the specification run at gain 4.
      - transistors, strip extracted
    * - model (real-number model against the transistors)
      - at most 2 mV
-     - 0.1255 mV
-     - 1.1714 mV
-     - ss_hot
+     - 0.0066 mV
+     - 0.0270 mV
+     - ff_cold
      - real-number model against transistors, strip extracted
    * - phase_margin_spread_deg (goal, stretch value 5 deg)
      -
@@ -306,10 +306,16 @@ The project's rows of the gain modes run every mode at every corner, from the sa
      - 289.8 uV (ff_cold)
    * - model_modes (tt only)
      - at most 2 mV
-     - 0.2518 mV
+     - 0.0120 mV
      - the locked model row
-     - 0.5060 mV
-     - 0.2465 mV
+     - 0.0088 mV
+     - 0.0014 mV
+   * - model_dark and model_dark_modes (the model's dark output against the transistors' row with no column step, modes other than gain 4 at tt only)
+     - at most 2 mV
+     - 0.0120 mV
+     - 0.0128 mV (ff_cold)
+     - 0.0044 mV
+     - 0.0014 mV
 
 At tt the four modes settle in 0.737, 0.465, 0.379 and 0.347 us and read errors of 4.858, 1.860, 2.665 and 1.817 mV, from gain 8 to gain 1. The four other codes read 0.99534 to 0.99654 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 or back, leaves the second row's read error at 6.35 mV (ff_cold, into gain 8) at worst (mode_change). Supply power at tt is 0.380 mW against the project's own bound of 0.45 mW (power_lean).
 
@@ -326,7 +332,7 @@ The rows of the column, gain, loop, start-up and noise testbenches also hold in 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (scripts/plots.tcl and the gnuplot scripts in scripts/plots/). The settling, loop, noise and model plots come from the folders of the release run above, on the drawn strip. The gain-mismatch and R_Z·gm6 plots come from ``make gain-mismatch`` and ``make fixed-gate`` at commit 7cb0d07, with the OTA and rz_bias extracted and the other leaves schematic, and were not run again on the strip.
+The plots are drawn by ``make plots`` (scripts/plots.tcl and the gnuplot scripts in scripts/plots/). The settling, loop and noise plots come from the folders of the release run above, and the model plots from those of the model run at commit 4063a6c, both on the drawn strip. The gain-mismatch and R_Z·gm6 plots come from ``make gain-mismatch`` and ``make fixed-gate`` at commit 7cb0d07, with the OTA and rz_bias extracted and the other leaves schematic, and were not run again on the strip.
 
 .. figure:: plot_settling.png
 
@@ -385,7 +391,7 @@ with the settling constant tau, slewing first at the slew rate where the distanc
 
 The parameters gain, tau_ns, offset_mv and slew_v_per_us are tables of eight entries, one for each code, and the code on cf1, cf2 and cf4 selects the entry in use. The defaults are the nominal gains, 70 ns, 0 mV and 20 V/us. The code is meant to change only during reset, as in the transistors. A change in hold only moves the model's goal, while the transistors move the charge of the feedback bank.
 
-The figures below are at gain 4, from the release run named above.
+The figures below are at gain 4, from ``signoff sim signoff/armreadout.toml model`` at commit 4063a6c on the drawn strip.
 
 .. list-table::
    :header-rows: 1
@@ -398,22 +404,22 @@ The figures below are at gain 4, from the release run named above.
      - ff_cold
    * - gain
      -
-     - 3.97655
-     - 3.98358
-     - 3.97919
-     - 3.96995
+     - 3.97596
+     - 3.97797
+     - 3.97814
+     - 3.97359
    * - offset_mv
      - mV
-     - 10.5269
-     - 7.4256
-     - 8.3720
-     - 12.9299
+     - 4.1416
+     - 3.1556
+     - 3.3449
+     - 5.0683
    * - tau_ns
      - ns
-     - 49.296
-     - 63.790
-     - 56.776
-     - 37.390
+     - 49.181
+     - 62.323
+     - 56.542
+     - 37.933
    * - slew_v_per_us
      - V/us
      - 8.293
@@ -422,10 +428,16 @@ The figures below are at gain 4, from the release run named above.
      - 10.273
    * - error_mv (model against transistors)
      - mV
-     - 0.1255
-     - 1.1714
-     - 0.2505
-     - 0.7583
+     - 0.0066
+     - 0.0082
+     - 0.0083
+     - 0.0270
+   * - dark_error_mv (dark output against transistors)
+     - mV
+     - 0.0066
+     - 0.0082
+     - 0.0043
+     - 0.0128
 
 At tt the other modes take these parameters from the same run (model_modes).
 
@@ -439,19 +451,19 @@ At tt the other modes take these parameters from the same run (model_modes).
      - gain 1
    * - gain
      -
-     - 7.98745
-     - 1.99133
-     - 0.99697
+     - 7.98508
+     - 1.99119
+     - 0.99691
    * - offset_mv
      - mV
-     - 19.3991
-     - 5.0094
-     - 1.6787
+     - 6.7379
+     - 1.8130
+     - 0.0700
    * - tau_ns
      - ns
-     - 90.165
-     - 28.253
-     - 18.962
+     - 89.739
+     - 28.223
+     - 18.978
    * - slew_v_per_us
      - V/us
      - 6.421
@@ -459,13 +471,18 @@ At tt the other modes take these parameters from the same run (model_modes).
      - 3.151
    * - error_mv (model against transistors)
      - mV
-     - 0.2518
-     - 0.5060
-     - 0.2465
+     - 0.0120
+     - 0.0088
+     - 0.0014
+   * - dark_error_mv (dark output against transistors)
+     - mV
+     - 0.0120
+     - 0.0044
+     - 0.0014
 
-The parameters come from block runs that the model testbench makes at each corner through the signed-off netlist, the drawn strip extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient, drives the model with that run's own column voltage, vref and reset, and gives error_mv as the worst difference of the two outputs at the nine sampling instants. The model follows the settled output, not the transient: during the large rows at tt and gain 4 it differs from the transistors by up to 25.9 mV, and by less than 0.05 mV from 0.5 us after the transfer edge.
+The parameters come from block runs that the model testbench makes at each corner through the signed-off netlist, the drawn strip extracted: gain and offset from two rows at floating-diffusion levels of 2.541 and 2.305 V, and tau and the slew rate from a 1 V output step. Each column step counts from the column level held where reset starts to fall. Reset's falling edge pulls the bench's column down through the reset gate and Cs for a few tens of ns (by up to 6.1 mV at tt, and by 1.61 mV where reset crosses half the supply), while a user's column holds still, so a level held inside the edge would move the offset by the gain times that dip. tau is fitted to the tail against the level that the column asks for at each instant, because the column still drifts there. The 1 V step does not slew, so the slew rate is the steepest slope of that step and only a lower bound. The same testbench then runs a ramp of nine pixel levels (column steps of 0 to 0.298 V) in one transient and drives the model with that run's own column voltage and vref. The model's reset follows the bench's reset and falls where the bench's reset starts to fall. error_mv is the worst difference of the two outputs at the nine sampling instants. The ramp's first row keeps its pixel at the reset level, and dark_error_mv compares the model's output in that row, vref + offset, with the transistors'. The model follows the settled output, not the transient: during the large rows at tt and gain 4 it differs from the transistors by up to 30.7 mV within 30 ns of the transfer edge, and by at most 0.016 mV from 0.5 us after that edge to the sampling instant.
 
-The testbench takes the gain code from the sign-off row (SIGNOFF_CODE, code 1 when unset) and makes the same three runs at that code, with the levels scaled to the mode as in benches/parts/gain_code.spice. The floating-diffusion reset is 2.9 V for gains under 4, the step run falls by the mode's test step (0.6 V at out for gains under 1.5, 1 V otherwise), the gain rows fall by 0.2 and 1 times that step, and the ramp falls in eight equal steps to 1.2 times it, every level rounded to 1 mV. At code 1 these are the levels given above. The project row model_modes runs gains 8, 2 and 1 at tt.
+The testbench takes the gain code from the sign-off row (SIGNOFF_CODE, code 1 when unset) and makes the same three runs at that code, with the levels scaled to the mode as in benches/parts/gain_code.spice. The floating-diffusion reset is 2.9 V for gains under 4, the step run falls by the mode's test step (0.6 V at out for gains under 1.5, 1 V otherwise), the gain rows fall by 0.2 and 1 times that step, and the ramp falls in eight equal steps to 1.2 times it, every level rounded to 1 mV. At code 1 these are the levels given above. The project rows model_modes and model_dark_modes run gains 8, 2 and 1 at tt.
 
 Replica bias against a fixed gate and R_Z = 0
 ---------------------------------------------

@@ -157,6 +157,11 @@ The column signed off at gain 4 was reviewed by a pass that read the netlists, d
      - major
      - Cc is cut from 2 pF to 1.5 pF, as far as the gain-4 noise allows (185.6 uV at ff_cold in the release run at commit 7cb0d07, and 193.7 uV at the worst crossing, against the 200 uV aim of the budget and the 250 uV limit), which leaves 2316 um² of MIM a column. The datasheet gives the MIM area per column and the column count that the recommendation allows.
      - the noise rows; the mim_area row of signoff/armreadout.toml, from the strip's extraction
+   * - R31
+     - The model testbench held the column inside reset's falling edge, so offset_mv read 10.5 mV at tt where the dark row gives 4.1 mV.
+     - major
+     - The column is held where reset starts to fall.
+     - model_dark and model_dark_modes
 
 Runs in one CI run
 ------------------

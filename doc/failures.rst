@@ -258,3 +258,8 @@ cds: coupling to the neighbouring strip
 ---------------------------------------
 
 In an extraction of two abutted cds cells x coupled 1.2 fF to each of the neighbour's out and col through its spine near the left edge. Walls on Metal2 and Metal4 alone left 0.85 and 0.89 fF, and a wall on Metal2 to Metal4 0.10 and 0.018 fF. Placed 0.32 um from the spine, that wall added 23.6 fF from x to vss, so it stands at the cell's edge and the spine moved to 1.55 um, which brought x to vss from 67.4 to 51.7 fF.
+
+Model offset held inside reset's edge
+-------------------------------------
+
+The model testbench read each row's held column level at the last point with reset above half the supply, inside reset's 2 ns falling edge, where the edge had pulled the column 1.61 mV down at tt. The two-row fit took in the gain times that dip, and offset_mv read 10.53 mV at tt and gain 4 where the transistors' row with no column step sits 4.14 mV above vref. The replay switched the model's reset at the same point, so error_mv hid it (0.1255 mV). The new model_dark rows missed by 6.38 mV at gain 4 and 12.65 mV at gain 8 (signoff sim, bench model, tt, at commit c721873). The level is now held where reset starts to fall, in the fit and in the model's input, and the rows read 0.0128 mV at worst (the same, every corner, at commit 4063a6c).

@@ -19,7 +19,7 @@ The datasheet, doc/datasheet.rst, is the reference for users: block diagram, por
 
 ## Results
 
-Every figure below comes from `signoff run signoff/armreadout.toml --release` at commit db66b78, which ends in SIGNOFF PASS. Every row simulates the capacitance-only extraction of the whole drawn strip in place of the schematics and their estimated wire loads. signoff marks these figures "configured", which here means extracted. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with passives wcs at ss and bcs at ff.
+Every figure below comes from `signoff run signoff/armreadout.toml --release` at commit db66b78, which ends in SIGNOFF PASS, except the model rows. Those come from `signoff sim signoff/armreadout.toml model` at commit 4063a6c, which runs the model testbench at every corner and code that the rows name, on the same drawn strip. Every row simulates the capacitance-only extraction of the whole drawn strip in place of the schematics and their estimated wire loads. signoff marks these figures "configured", which here means extracted. The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C) and ff_cold (3.6 V, -20 C), with passives wcs at ss and bcs at ff.
 
 The rows of the specification run at gain 4 (code 1):
 
@@ -36,7 +36,7 @@ The rows of the specification run at gain 4 (code 1):
 | noise (estimate, 85 C) | at most 250 uV | 183.2 uV | 190.7 uV | ff_cold |
 | offset, sigma of 30 samples | at most 3 mV | 0.381 mV | 0.381 mV | tt |
 | power | at most 1.3 mW | 0.380 mW | 0.380 mW | tt |
-| model (real-number model against the transistors) | at most 2 mV | 0.1255 mV | 1.1714 mV | ss_hot |
+| model (real-number model against the transistors) | at most 2 mV | 0.0066 mV | 0.0270 mV | ff_cold |
 | phase_margin_spread_deg (goal, stretch 5 deg) | | | 1.57 deg | |
 
 The project's own rows, over the four modes at every corner unless said otherwise (worst figure and where):
@@ -48,7 +48,8 @@ The project's own rows, over the four modes at every corner unless said otherwis
 | settling_modes (to 0.1% of the mode's step) | at most 1.5 us, stretch 1.0 us | 0.925 us (ss_hot) | 0.580 us (ss_hot) | 0.462 us (ss_cold) | 0.434 us (ss_cold) |
 | phase_margin_modes (hold loop) | at least 60 deg | 93.9 deg (ff_cold) | 94.4 deg (ff_cold) | 93.0 deg (ff_cold) | 88.8 deg (ff_cold) |
 | noise estimate at 85 C | 250 uV (gains 8, 4), 500 uV (gain 2), 1 mV (gain 1) | 175.9 uV (ff_cold) | 190.7 uV (ff_cold) | 222.6 uV (ff_cold) | 289.8 uV (ff_cold) |
-| model_modes (tt only) | at most 2 mV | 0.2518 mV | (the locked row) | 0.5060 mV | 0.2465 mV |
+| model_modes (tt only) | at most 2 mV | 0.0120 mV | (the locked row) | 0.0088 mV | 0.0014 mV |
+| model_dark and model_dark_modes (the model's dark output, vref + offset, against the transistors' row with no column step; modes other than gain 4 at tt only) | at most 2 mV | 0.0120 mV | 0.0128 mV (ff_cold) | 0.0044 mV | 0.0014 mV |
 
 The other four codes read 0.99534 to 0.99654 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 and back, leaves the second row's read error at 6.35 mV at worst (mode_change, ff_cold). Supply power at tt is 0.380 mW against the project's own 0.45 mW (power_lean).
 
