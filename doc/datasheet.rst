@@ -137,7 +137,7 @@ A row takes 3.0 us. reset is high from the start of the row, with the row select
    sample       _|                                                |_________
                                                     next stage holds out
 
-The sample signal belongs to the next stage and is shown for its timing only. The code may change while reset is high. The reset gate then clears every section that the new code switches in, and a row read right after a change from gain 1 to gain 8, or back, is as accurate as any other (the mode_change row).
+The sample signal belongs to the next stage and is shown for its timing only. The code may change while reset is high, at least 700 ns before reset falls (the mode_change row). A change closer to the falling edge corrupts the next row (63.5 mV at tt with the change from gain 1 to gain 8 made 2 ns before it, ``signoff sim signoff/armreadout.toml gain --corner tt --at code_first=7 --at code=0 --at code_change=3.998e-6`` at commit d01c43a, on the drawn strip).
 
 Operating conditions
 --------------------
@@ -317,7 +317,7 @@ The project's rows of the gain modes run every mode at every corner, from the sa
      - 0.0044 mV
      - 0.0014 mV
 
-At tt the four modes settle in 0.737, 0.465, 0.379 and 0.347 us and read errors of 4.858, 1.860, 2.665 and 1.817 mV, from gain 8 to gain 1. The four other codes read 0.99534 to 0.99654 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 or back, leaves the second row's read error at 6.35 mV (ff_cold, into gain 8) at worst (mode_change). Supply power at tt is 0.380 mW against the project's own bound of 0.45 mW (power_lean).
+At tt the four modes settle in 0.737, 0.465, 0.379 and 0.347 us and read errors of 4.858, 1.860, 2.665 and 1.817 mV, from gain 8 to gain 1. The four other codes read 0.99534 to 0.99654 of their nominal gain at tt (gain_other_codes). A change of code 700 ns before reset falls, from gain 1 to gain 8 and back, leaves the second row's read error at 6.35 mV (ff_cold, into gain 8) at worst (mode_change). Supply power at tt is 0.380 mW against the project's own bound of 0.45 mW (power_lean).
 
 The drawn strip reads a gain 0.2 to 0.7% below nominal where the schematic read 0.01 to 0.06% below. The extraction puts 52 fF between x and vss, most of it the vss shields around x and the x pads' share of the top plates, which lowers the hold loop's feedback factor, and each bank section carries about 0.25 fF a unit of its lead under its own out plate, which Cs does not. Gain 4, the specification's mode, reads 0.99339 of its nominal at worst, inside its 1%. The residual offset's mean over the 30 samples of the offset row is 1.198 mV input-referred (``tclsh scripts/offset_mean.tcl`` on the same run), where the column with the cds as a schematic gave 0.114 mV at commit 7cb0d07. It lies well inside the read-error budget, and its cause on the drawing was not traced.
 

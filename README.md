@@ -51,7 +51,7 @@ The project's own rows, over the four modes at every corner unless said otherwis
 | model_modes (tt only) | at most 2 mV | 0.0120 mV | (the locked row) | 0.0088 mV | 0.0014 mV |
 | model_dark and model_dark_modes (the model's dark output, vref + offset, against the transistors' row with no column step; modes other than gain 4 at tt only) | at most 2 mV | 0.0120 mV | 0.0128 mV (ff_cold) | 0.0044 mV | 0.0014 mV |
 
-The other four codes read 0.99534 to 0.99654 of their nominal gain at tt (gain_other_codes). A change of code during the reset between two rows, from gain 1 to gain 8 and back, leaves the second row's read error at 6.35 mV at worst (mode_change, ff_cold). Supply power at tt is 0.380 mW against the project's own 0.45 mW (power_lean).
+The other four codes read 0.99534 to 0.99654 of their nominal gain at tt (gain_other_codes). A change of code 700 ns before reset falls, from gain 1 to gain 8 and back, leaves the second row's read error at 6.35 mV at worst (mode_change, ff_cold). Supply power at tt is 0.380 mW against the project's own 0.45 mW (power_lean).
 
 The planted faults fail their rows in that run. bank_section_short_of_a_unit fails the gain_modes row, startup_never_releases and startup_never_engages the startup row, and model_slip_reset_pmos_gate the model row. Each makes its slip in a leaf's schematic and in its layout script alike, so that the strip still matches its schematic.
 
